@@ -1,0 +1,40 @@
+# serldo build targets
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all gmid test signoff check review crossings clean
+
+all: gmid
+
+# gm/ID sizing tables
+gmid:
+	python3 tools/gmid.py --out build/gmid
+
+# unit tests of the project's own scripts
+test:
+	python3 -m pytest -q tests
+
+# sign-off of every configuration
+signoff: gmid
+	@for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# continuous integration
+check: gmid test signoff
+	@echo "make: open items in signoff/pending"
+	@cat signoff/pending
+
+# review runs, recorded in doc/design_review.rst
+review:
+	mkdir -p build/review
+	signoff sim signoff/serldo.toml reg --corner ss_cold --at iload=2.5e-4,4e-4,5e-4 | tee build/review/reg_ss_cold.txt
+	signoff sim signoff/serldo.toml loop --corner ff_hot --at iload=1e-6 | tee build/review/loop_ff_hot.txt
+	for corner in tt ss_cold; do \
+		signoff sim signoff/serldo.toml startup_late_bias --corner $$corner --at tlate=1e-5,3e-5 | tee build/review/startup_late_bias_$$corner.txt; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+serldo output under mismatch, one sample a run
+
+.param iload=100e-6
+.param rload={1.2/iload}
+
+* supply ramp, output read after settling
+Vin vin_src 0 PWL(0 0 10u {vdd})
+Rin vin_src vin 1
+Vref vref_src 0 0.6
+Rref vref_src vref 50k
+
+.include $ROOT/cells/serldo_core.spice
+.include $ROOT/cells/serldo.spice
+Xdut vin 0 vref vout serldo
+
+* domain load
+Cload vout 0 1n
+Rload vout 0 {rload}
+
+.control
+set num_threads=1
+save vout
+tran 0.1u 200u
+let vout_mv = vout[length(vout) - 1] * 1000
+echo "vout_mv = $&vout_mv"
+.endc
+.end

@@ -1,0 +1,37 @@
+serldo supply rejection at 10 kHz
+
+.param iload=500e-6
+.param rload={1.2/iload}
+
+Vin vin_src 0 DC {vdd} AC 1
+Rin vin_src vin 1
+Vref vref_src 0 0.6
+Rref vref_src vref 50k
+
+.include $ROOT/cells/serldo_core.spice
+.include $ROOT/cells/serldo.spice
+Xdut vin 0 vref vout serldo
+
+* domain load
+Cload vout 0 1n
+Rload vout 0 {rload}
+
+* The reference has a second, half-on operating point, so its latch is given the running state.
+.nodeset v(xdut.xbias.start)=0 v(xdut.xbias.running)={vdd}
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+let ib_na = 1e9 * @m.xdut.xcore.xea.xmn0a.msky130_fd_pr__nfet_01v8[id]
+echo "vout_op_v = $&vout_op"
+echo "ib_na = $&ib_na"
+ac dec 20 10 10meg
+meas ac gain_10k find vdb(vout) at=10k
+meas ac gain_1k find vdb(vout) at=1k
+let psrr = -gain_10k
+let psrr_1k = -gain_1k
+echo "psrr_db = $&psrr"
+echo "psrr_1khz_db = $&psrr_1k"
+.endc
+.end

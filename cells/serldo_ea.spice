@@ -1,0 +1,87 @@
+* serldo error amplifier
+
+.subckt serldo_ea VIN VSS INP INN OUT CC IB
+
+* bias input, one unit of IB (150 nA)
+* The NMOS unit is two 2.5/20 in series: L = 40 um keeps the sinks' gm near that of the pair,
+* and 100 um2 a unit holds their share of the offset to about 0.8 mV at the input.
+XMN0A IB IB mn0_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN0B mn0_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* PMOS bias diode fed by one NMOS unit
+XMN1A vbp IB mn1_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN1B mn1_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP0 vbp vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail, two PMOS units (300 nA)
+XMP1A tail vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1B tail vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, lvt for headroom at a 0.6 V input, 160 um2 a side for offset
+* Long and narrow puts it in moderate inversion, so gm1 stays near a third of the cascode's gm.
+* Each side is two halves so that the layout can cross-couple them.
+XMIP1 CC INP tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIP2 CC INP tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN1 fold INN tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN2 fold INN tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* folding sinks, three NMOS units a side (450 nA), 300 nA left for each cascode
+XMS1AA CC IB ms1a_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS1AB ms1a_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS1BA CC IB ms1b_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS1BB ms1b_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS1CA CC IB ms1c_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS1CB ms1c_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS2AA fold IB ms2a_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS2AB ms2a_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS2BA fold IB ms2b_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS2BB ms2b_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS2CA fold IB ms2c_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMS2CB ms2c_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* NMOS cascodes, wide and short for a low-impedance CC node
+XMC1 OUT vbnc CC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC2 mirror vbnc fold VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS cascode mirror, 100 um2 each for offset
+XMM1 pmid1 mirror VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM2 pmid2 mirror VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPC1 mirror vbpc pmid1 VIN sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC2 OUT vbpc pmid2 VIN sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS cascode bias, half a unit into a narrow diode
+XMP2 vbnc vbp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2A vbnc vbnc mn2_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2B mn2_mid vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PMOS cascode bias, half a unit from a narrow diode
+XMN3A vbpc IB mn3_mid VSS sky130_fd_pr__nfet_01v8 w=1.25 l=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMN3B mn3_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMP3 vbpc vbpc VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output hold until this amplifier's own bias flows
+* The release node charges from a half-unit source into a gate capacitor, so CC reaches its
+* operating point while OUT is still held at VIN. It has no pull-down, so the hold device sees
+* VSG = 0 once released and leaks nothing into OUT.
+XMP4 hold vbp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN5 VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same L as the pass device, so it turns on with it and leaks 1/160 of it
+XMH OUT hold VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* charge the IB line while held
+* The NMOS gates on IB add up to several pF, which IB alone would charge in about 40 us at
+* ss_cold. This device adds a few hundred nA until the hold is released, then sees VSG = 0.
+XMK IB hold VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wire loads
+Cw_tail tail VSS 5f
+Cw_cc CC VSS 5f
+Cw_fold fold VSS 5f
+Cw_mirror mirror VSS 3f
+Cw_out OUT VSS 5f
+Cw_vbp vbp VSS 3f
+Cw_vbnc vbnc VSS 3f
+Cw_vbpc vbpc VSS 3f
+Cw_ib IB VSS 3f
+Cw_hold hold VSS 2f
+
+.ends serldo_ea
