@@ -99,18 +99,18 @@ while k < 2
   end
   let k = k + 1
 end
-echo "gain_margin_db = $&gm_min"
 echo "ugf_khz = $&ugf"
 echo "dc_loop_gain_db = $&dc_gain_db"
 
-* A dead bias or an open loop has no unity crossing, so it must not print a margin.
+* A dead bias or an open loop has no unity crossing, so it must not print margins.
 if (op1.ib_na lt 75) | (op1.ib_na gt 500)
-  echo "loop: bias current outside 75 nA to 500 nA, no phase margin printed"
+  echo "loop: bias current outside 75 nA to 500 nA, no margins printed"
 else
   if ugf eq 0
-    echo "loop: no unity crossing at the pass gate, no phase margin printed"
+    echo "loop: no unity crossing at the pass gate, no margins printed"
   else
     echo "pm_deg = $&pm_min"
+    echo "gain_margin_db = $&gm_min"
   end
 end
 .endc
