@@ -27,21 +27,21 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_tt | 1.175 V to 1.225 V | 1.2004 V | tt, 1.8 V, 100 uA | schematic |
-| vout | 1.175 V to 1.225 V | 1.2017 V | ss_cold, 1.6 V, 1 uA | schematic (the specification asks for the extracted core) |
+| function_tt | 1.175 V to 1.225 V | 1.2001 V | tt, 1.8 V, 100 uA | schematic |
+| vout | 1.175 V to 1.225 V | 1.1996 V | ff_hot, 1.6 V, 500 uA | schematic (the specification asks for the extracted core) |
 | ignd | at most 6 uA | 3.76 uA | tt, 1 uA | schematic |
-| startup_settle | at most 100 us | 59.4 us | ss_cold | schematic |
-| startup_peak | at most 1.32 V | 1.2013 V | ss_cold | schematic |
+| startup_settle | at most 100 us | 59.6 us | ss_cold | schematic |
+| startup_peak | at most 1.32 V | 1.2001 V | tt | schematic |
 | bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | schematic |
-| pm | at least 45 deg | 54.7 deg | ff_hot, 1 uA | schematic (the specification asks for the extracted core) |
-| undershoot | at most 150 mV | 38.7 mV | ff_hot | schematic |
-| vout_sigma_tt | at most 6.666 mV | 4.25 mV | tt, 40 seeds | schematic |
-| vout_sigma_ss_cold | at most 6.666 mV | 5.26 mV | ss_cold, 40 seeds | schematic |
-| vout_sigma_ff_hot | at most 6.666 mV | 4.01 mV | ff_hot, 40 seeds | schematic |
+| pm | at least 45 deg | 54.1 deg | ff_hot, 1 uA | schematic (the specification asks for the extracted core) |
+| undershoot | at most 150 mV | 38.5 mV | ff_hot | schematic |
+| vout_sigma_tt | at most 6.666 mV | 4.08 mV | tt, 40 seeds | schematic |
+| vout_sigma_ss_cold | at most 6.666 mV | 4.00 mV | ss_cold, 40 seeds | schematic |
+| vout_sigma_ff_hot | at most 6.666 mV | 4.18 mV | ff_hot, 40 seeds | schematic |
 | model_sigma_* and model agreement | at most 6.666 mV, within 25% | not measured | | the model is not built |
-| psrr (stretch) | at least 30 dB | 18.0 dB, unmet | ss_cold, 500 uA, 10 kHz | schematic |
+| psrr (stretch) | at least 30 dB | 18.1 dB, unmet | ss_cold, 500 uA, 10 kHz | schematic |
 | bias_current (own row) | 75 nA to 500 nA | 122 nA to 209 nA | ss_cold, ff_hot | schematic |
-| gain_margin (own row) | at least 10 dB | 18.5 dB | ss_cold, 1 uA | schematic |
+| gain_margin (own row) | at least 10 dB | 20.5 dB | ff_hot, 1 uA | schematic |
 
 The model, the drawn core and three of the four planted faults are not built yet. They are listed in `signoff/pending` with every unmet figure, and CI prints that list.
 
