@@ -1,10 +1,12 @@
-serldo start-up on a 10 us supply ramp at 500 uA
+serldo start-up on a supply ramp at 500 uA
 
 .param iload=500e-6
 .param rload={1.2/iload}
+.param tramp=10u
+.csparam tramp={tramp}
 
 * supply ramp from 0, reference already at 0.6 V
-Vin vin_src 0 PWL(0 0 10u {vdd})
+Vin vin_src 0 PWL(0 0 {tramp} {vdd})
 Rin vin_src vin 1
 Vref vref_src 0 0.6
 Rref vref_src vref 50k
@@ -20,7 +22,8 @@ Rload vout 0 {rload}
 .control
 set num_threads=1
 save vout vin xdut.gate xdut.cc
-tran 0.05u 150u 0 0.05u
+let tstop = tramp + 140e-6
+tran 0.05u $&tstop 0 0.05u
 
 * last time outside 1.20 V +- 2%
 let outside = (vout lt 1.176) | (vout gt 1.224)

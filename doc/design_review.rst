@@ -59,3 +59,7 @@ The plan of serldo was checked by hand calculation against the kit's model cards
      - major
      - ``bias`` prints no start time unless the final IB lies between 75 nA and 500 nA, and a project row holds that window. The planted fault ``dead_bias_start`` miswires the start-up kick and must fail ``bias_start``.
      - ``bias``: IB 158 nA at tt, 122 nA at ss_cold, 209 nA at ff_hot, start 0 us on both ramps. With the fault, 5 of 6 runs print no start time.
+   * - A slow supply ramp lets VOUT follow VIN. On a 1 ms ramp the hold is released near VIN = 1.0 V, but the PMOS mirror cannot pull GATE up until VIN reaches about 1.35 V at ss_cold, so VOUT tracks VIN up to that point.
+     - minor
+     - None yet. The peak stays below the 1.32 V of the specification, and a project row holds it there.
+     - ``startup`` with a 1 ms ramp (row ``startup_peak_slow``): peak 1.262 V at tt, 1.291 V at ss_cold, 1.253 V at ff_hot.

@@ -41,6 +41,7 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | model_sigma_* and model agreement | at most 6.666 mV, within 25% | not measured | | the model is not built |
 | psrr (stretch) | at least 30 dB | 18.1 dB, unmet | ss_cold, 500 uA, 10 kHz | schematic |
 | bias_current (own row) | 75 nA to 500 nA | 122 nA to 209 nA | ss_cold, ff_hot | schematic |
+| startup_peak_slow (own row) | at most 1.32 V | 1.291 V | ss_cold, 1 ms ramp | schematic |
 | gain_margin (own row) | at least 10 dB | 20.5 dB | ff_hot, 1 uA | schematic |
 
 The model, the drawn core and three of the four planted faults are not built yet. They are listed in `signoff/pending` with every unmet figure, and CI prints that list.
@@ -89,7 +90,7 @@ signoff sim signoff/serldo.toml startup --corner tt
 | Bench | Measures |
 |---|---|
 | `reg` | VOUT and ground current at the end of a transient, at a given supply and load, with V(GATE), the tail's VSD and the saturation margins of the output sink and cascode |
-| `startup` | Settling within 2% and the peak of VOUT after a 0 to 1.6 V ramp in 10 us at 500 uA |
+| `startup` | Settling within 2% and the peak of VOUT after a 0 to 1.6 V ramp in `tramp` (10 us, and 1 ms for the slow row) at 500 uA |
 | `bias` | Bias current after 10 us and 1 ms supply ramps, loaded by the amplifier's input diode |
 | `loop` | Loop gain by double injection, broken at the pass gate and at the divider top, with the lowest phase and gain margins over both |
 | `step` | Undershoot for a 5 uA to 50 uA load step with 1 us edges |
