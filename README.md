@@ -1,6 +1,6 @@
 # serldo
 
-serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws under 4 uA of its own at a 1 uA load. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.8 uA of its own at a 1 uA load at the typical corner. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
 
 The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pair drives the gate of a pfet_01v8 pass device. The Miller capacitor Cc returns through the amplifier's output-side NMOS cascode (current-buffer compensation), so the gate carries only its own capacitance, the start-up is soft, and a fall of VOUT pulls the gate down at once. A small direct capacitor Cf from VOUT to the gate damps the inner loop that Cc and the cascode form with the pass device.
 
@@ -23,7 +23,7 @@ The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pai
 
 ## Results
 
-Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low), from the transistor schematic with estimated wire loads. None is from an extracted layout yet, and none from the model. Each comes from `make check` (which runs `signoff run signoff/serldo.toml`) on 2026-12-25, on the commit that adds this table. That run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built.
+Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low), from the transistor schematic with estimated wire loads. None is from an extracted layout yet, and none from the model. Each comes from `make check` (which runs `signoff run signoff/serldo.toml`) on 2026-12-25, on the commit that last changed this table. That run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -98,4 +98,4 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `psrr` | Supply rejection at 10 kHz and 500 uA |
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
 
-`make review` repeats the runs recorded in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`.
+`make review` repeats the runs recorded in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.
