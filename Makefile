@@ -1,7 +1,9 @@
 # serldo build targets
 
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_cold ff_hot
 
 .PHONY: all gmid test signoff check review crossings clean
 
@@ -34,6 +36,14 @@ review:
 	signoff sim signoff/serldo.toml loop --corner ff_hot --at iload=1e-6 | tee build/review/loop_ff_hot.txt
 	for corner in tt ss_cold; do \
 		signoff sim signoff/serldo.toml startup_late_bias --corner $$corner --at tlate=1e-5,3e-5 | tee build/review/startup_late_bias_$$corner.txt; \
+	done
+
+# corner crossings, outside CI
+CROSSINGS := ff_hot_lowv,ss_hot,ff_cold,ss_cold_rclow,ff_hot_rchigh,tt_rchigh
+crossings:
+	mkdir -p build/crossings
+	for bench in reg startup loop step bias; do \
+		signoff sim tests/crossings/serldo_crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.txt; \
 	done
 
 clean:

@@ -45,12 +45,14 @@ XMC1 OUT vbnc CC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.5
 XMC2 mirror vbnc fold VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS cascode mirror
-* Two 5/20 a side, 200 um2 for matching at gm/ID near 12. The width keeps VSD sat at 0.16 V
-* or less, because only 0.37 V is left above GATE at ff_hot, 1.95 V and 1 uA.
-XMM1A pmid1 mirror VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMM1B pmid1 mirror VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMM2A pmid2 mirror VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMM2B pmid2 mirror VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* lvt, so that the mirror can pull GATE up once VIN passes about 1.0 V. With pfet_01v8 it could
+* not until 1.35 V at ss_cold, and VOUT followed a slow supply ramp up to 1.31 V.
+* Two 5/20 a side, 200 um2 for matching. The width keeps VSD sat near 0.21 V at ff_hot, where
+* only 0.37 V is left above GATE at 1.95 V and 1 uA.
+XMM1A pmid1 mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM1B pmid1 mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM2A pmid2 mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM2B pmid2 mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 8/4 cascodes need VSD sat under 0.1 V
 XMPC1 mirror vbpc pmid1 VIN sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPC2 OUT vbpc pmid2 VIN sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -63,12 +65,12 @@ XMN2A vbnc vbnc mn2_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=
 XMN2B mn2_mid vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS cascode bias, half a unit from a narrow diode
-* The stacked 1/20 diode leaves 0.12 V to 0.21 V across the mirror, just above its VSD sat,
-* and 0.16 V or more across the cascodes.
+* The stacked 0.8/20 diode leaves 0.14 V to 0.23 V across the mirror, just above its VSD sat,
+* and 0.14 V or more across the cascodes.
 XMN3A vbpc IB mn3_mid VSS sky130_fd_pr__nfet_01v8 w=1.25 l=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMN3B mn3_mid IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMP3A mp3_mid vbpc VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3B vbpc vbpc mp3_mid VIN sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3A mp3_mid vbpc VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=20 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMP3B vbpc vbpc mp3_mid VIN sky130_fd_pr__pfet_01v8 w=0.8 l=20 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * output hold until this amplifier's own bias flows
 * The release node charges from a half-unit source into a gate capacitor, so CC reaches its

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of serldo was checked by hand calculation against the kit's model cards before any design work, and again after its compensation changed. The table keeps each failing case that held for the plan, how the design answers it, and the run that shows the answer. Figures are from schematic runs of the blocks as committed with this table, by ``signoff sim`` at each corner. The review runs that the table names are repeated with ``make review``.
+The plan of serldo was checked by hand calculation against the kit's model cards before any design work, and again after its compensation changed. The table keeps each failing case that held for the plan, how the design answers it, and the run that shows the answer. Figures are from schematic runs of the blocks as committed with this table, by ``signoff sim`` at each corner. The review runs that the table names are repeated with ``make review``, and the corner crossings (ss and ff at the other temperature end and supply, and passives against transistors) with ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -14,19 +14,19 @@ The plan of serldo was checked by hand calculation against the kit's model cards
    * - Start-up overshoot. With a 20 pF Cc from VOUT to GATE, GATE must follow VIN at 0.16 V/us once VOUT reaches 1.2 V, which needs 3.2 uA from an input device that can give 0.2 uA to 0.75 uA, so VOUT peaks near 1.42 V.
      - critical
      - Cc (6 pF) returns through the output-side NMOS cascode, so GATE carries only its own capacitance and VOUT rises at the tail current over Cc.
-     - ``startup`` at tt, ss_cold and ff_hot: peak 1.2001 V, 1.2001 V and 1.1996 V, each the settled output. The run at tt with the MIM at high density has not been made.
+     - ``startup`` at tt, ss_cold and ff_hot: peak 1.1999 V, 1.1999 V and 1.1994 V, each the settled output. ``make crossings`` adds tt with resistors and MIM high: 1.1999 V.
    * - Adaptive bias raises the output floor. At ss_cold, 1.6 V and 500 uA the sinks' saturation voltage grows to 0.5 V or more and the loop settles near 250 uA.
      - critical
      - No adaptive bias. Every NMOS unit of the amplifier is two 2.5/20 devices in series at a fixed 150 nA a unit.
-     - ``reg`` at ss_cold, 1.6 V: V(GATE) 0.577 V, 0.545 V and 0.528 V at 250 uA, 400 uA and 500 uA. Sink margin (VDS - VDSsat) 0.130 V, cascode margin 0.293 V, 0.261 V and 0.244 V. VOUT 1.2001 V in each case.
+     - ``reg`` at ss_cold, 1.6 V: V(GATE) 0.577 V, 0.545 V and 0.528 V at 250 uA, 400 uA and 500 uA. Sink margin (VDS - VDSsat) 0.130 V, cascode margin 0.293 V, 0.261 V and 0.244 V. VOUT 1.1999 V in each case.
    * - A pfet_01v8 input pair cannot take a 0.6 V input. Its sources would need 1.9 V to 2.0 V at ss_cold.
      - critical
      - The pair is pfet_01v8_lvt (W = 8 um, L = 20 um a side), with its n-well on the common source.
      - ``reg`` at ss_cold, 1.6 V: tail VSD 0.283 V at 100 uA and 500 uA, input device current 120 nA.
    * - The offset budget's rule that the sinks' gm stays under a third of gm1 cannot be met, and 30 um2 devices give 12.6 mV of output sigma.
      - major
-     - Devices are sized by area: pair 160 um2 a side, NMOS units 100 um2, mirror 200 um2 a side. The sinks were stacked to L = 40 um after the first mismatch run (output sigma 6.31 mV at ss_cold).
-     - ``mc`` (40 seeds): output sigma 4.08 mV at tt, 4.00 mV at ss_cold, 4.18 mV at ff_hot. The model's term for each device group waits for the model.
+     - Devices are sized by area: pair 160 um2 a side, NMOS units 100 um2, mirror 200 um2 a side (lvt). The sinks were stacked to L = 40 um after the first mismatch run (output sigma 6.31 mV at ss_cold).
+     - ``mc`` (40 seeds): output sigma 3.95 mV at tt, 4.05 mV at ss_cold, 3.85 mV at ff_hot. The model's term for each device group waits for the model.
    * - The ramp counts the divider twice, and two independent 40-sample sigmas miss 25% in 12% to 18% of cases.
      - major
      - The ramp will drive INP and FB through 1 kOhm each, and the model will use the seeds and instance order of ``mc``.
@@ -34,11 +34,11 @@ The plan of serldo was checked by hand calculation against the kit's model cards
    * - Phase margin was budgeted at nominal Cc. At ff_hot with the MIM at low density direct Miller gave 45 deg to 56 deg.
      - major
      - Current-buffer compensation, budgeted at ff_hot with cap low, with Cf added as below.
-     - ``loop`` at ff_hot, 1 uA: phase margin 54.1 deg, gain margin 20.5 dB, unity-gain frequency 30.9 kHz, DC loop gain 67 dB. The crossing runs with cap high and low at both process extremes have not been made.
+     - ``loop`` at ff_hot, 1 uA: phase margin 55.2 deg, gain margin 20.6 dB, unity-gain frequency 30.6 kHz. The DC loop gain there is 55.5 dB, under the plan's 60 dB, because the lvt mirror and its cascode share only 0.37 V above GATE. ``make crossings`` (ss and ff with resistors and MIM both high and both low): phase margin 54.7 deg or more.
    * - The pass device at long L cannot carry 500 uA at ss_cold.
      - minor
      - pfet_01v8, W = 160 um, L = 0.18 um.
-     - ``reg`` at ss_cold, 1.6 V, 500 uA: V(GATE) 0.528 V. At ff_hot, 1.95 V, 1 uA: V(GATE) 1.581 V and VOUT 1.2001 V. The device leaks 3 nA at ff_hot with VSG = 0 (DC sweep).
+     - ``reg`` at ss_cold, 1.6 V, 500 uA: V(GATE) 0.528 V. At ff_hot, 1.95 V, 1 uA: V(GATE) 1.581 V and VOUT 1.2000 V. The device leaks 3 nA at ff_hot with VSG = 0 (DC sweep).
    * - Run time of about 340 ngspice runs.
      - minor
      - The model's ramps will run in a pool of at most four workers.
@@ -46,20 +46,20 @@ The plan of serldo was checked by hand calculation against the kit's model cards
    * - The soft start runs at the tail current over Cc. At ss_cold with cap high it settles 72 us to 98 us after the ramp starts.
      - major
      - The tail is two units (244 nA at ss_cold). The IB line, which holds several pF of NMOS gates, is charged by a helper device while GATE is held, so the amplifier is ready by the end of the ramp.
-     - ``startup`` at ss_cold: VOUT reaches 0.6 V, 1.0 V and 1.176 V at 21.2 us, 38.0 us and 59.6 us, and settles at 59.6 us. At tt 46.3 us, at ff_hot 37.0 us.
+     - ``startup`` at ss_cold: VOUT reaches 0.6 V, 1.0 V and 1.176 V at 23.5 us, 40.4 us and 62.3 us, and settles at 62.3 us. At tt 48.2 us, at ff_hot 38.2 us.
    * - A late bias lets the pass device set the peak. If IB arrives after VIN is up, the cascode pulls GATE onto CC and VOUT heads for 1.34 V to 1.39 V.
      - major
      - GATE is held at VIN until the amplifier's own bias flows, and CC settles before the hold is released. The bias arrives by VIN = 0.80 V on the 10 us ramp.
-     - ``startup_late_bias`` (ideal current for the bias, diagnostic): peak 1.2001 V at tt and at ss_cold, for arrival at 10 us and at 30 us. Settling 46.0 us and 65.6 us at tt, 52.0 us and 71.7 us at ss_cold. Note that the helper device on the IB line lets the amplifier run on its own current before the late bias arrives, so this run no longer shows the amplifier waiting for IB.
+     - ``startup_late_bias`` (ideal current for the bias, diagnostic): peak 1.1999 V at tt and at ss_cold, for arrival at 10 us and at 30 us. Settling 47.8 us and 67.6 us at tt, 54.2 us and 73.9 us at ss_cold. Note that the helper device on the IB line lets the amplifier run on its own current before the late bias arrives, so this run no longer shows the amplifier waiting for IB.
    * - A break between VOUT and VTOP leaves the loop through Cc, the cascode and GATE closed. That loop crosses unity near 1 MHz at 500 uA with 10 deg to 20 deg of margin, while the bench reads 70 deg or more.
      - critical
      - ``loop`` also breaks at GATE, which cuts every loop, and reports the lowest margin over both breaks and every unity crossing. A 1.6 pF Cf from VOUT to GATE damps the inner loop, the pair moved to moderate inversion and the cascodes to 300 nA. A project row holds the gain margin at 10 dB.
-     - ``loop`` before the fix: 3 deg at 500 uA and tt. After it: 54.1 deg to 75.8 deg over tt, ss_cold and ff_hot and 1 uA to 500 uA, gain margin 20.5 dB or more.
+     - ``loop`` before the fix: 3 deg at 500 uA and tt. After it: 55.2 deg to 74.8 deg over tt, ss_cold and ff_hot and 1 uA to 500 uA, gain margin 20.6 dB or more.
    * - A bias stuck at zero current passes ``bias_start`` with 0 us, since a dead current is within 10% of itself.
      - major
      - ``bias`` prints no start time unless the final IB lies between 75 nA and 500 nA, and a project row holds that window. The planted fault ``dead_bias_start`` miswires the start-up kick and must fail ``bias_start``.
      - ``bias``: IB 158 nA at tt, 122 nA at ss_cold, 209 nA at ff_hot, start 0 us on both ramps. With the fault, 5 of 6 runs print no start time.
-   * - A slow supply ramp lets VOUT follow VIN. On a 1 ms ramp the hold is released near VIN = 1.0 V, but the PMOS mirror cannot pull GATE up until VIN reaches about 1.35 V at ss_cold, so VOUT tracks VIN up to that point.
-     - minor
-     - None yet. The peak stays below the 1.32 V of the specification, and a project row holds it there.
-     - ``startup`` with a 1 ms ramp (row ``startup_peak_slow``): peak 1.262 V at tt, 1.291 V at ss_cold, 1.253 V at ff_hot.
+   * - A slow supply ramp lets VOUT follow VIN. On a 1 ms ramp the hold is released near VIN = 1.0 V, but a pfet_01v8 mirror cannot pull GATE up until VIN reaches about 1.35 V at ss_cold, so VOUT tracked VIN up to 1.291 V at ss_cold and 1.312 V at ss with resistors and MIM low.
+     - major
+     - The mirror is pfet_01v8_lvt, which conducts from VIN near 1.0 V. A project row holds the slow-ramp peak at 1.32 V.
+     - ``startup`` with a 1 ms ramp (row ``startup_peak_slow``): peak 1.225 V at tt, 1.214 V at ss_cold, 1.229 V at ff_hot, and 1.240 V or less over ``make crossings``.

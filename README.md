@@ -27,22 +27,22 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_tt | 1.175 V to 1.225 V | 1.2001 V | tt, 1.8 V, 100 uA | schematic |
-| vout | 1.175 V to 1.225 V | 1.1996 V | ff_hot, 1.6 V, 500 uA | schematic (the specification asks for the extracted core) |
+| function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | schematic |
+| vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | schematic (the specification asks for the extracted core) |
 | ignd | at most 6 uA | 3.76 uA | tt, 1 uA | schematic |
-| startup_settle | at most 100 us | 59.6 us | ss_cold | schematic |
-| startup_peak | at most 1.32 V | 1.2001 V | tt | schematic |
+| startup_settle | at most 100 us | 62.3 us | ss_cold | schematic |
+| startup_peak | at most 1.32 V | 1.1999 V | ss_cold | schematic |
 | bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | schematic |
-| pm | at least 45 deg | 54.1 deg | ff_hot, 1 uA | schematic (the specification asks for the extracted core) |
-| undershoot | at most 150 mV | 38.5 mV | ff_hot | schematic |
-| vout_sigma_tt | at most 6.666 mV | 4.08 mV | tt, 40 seeds | schematic |
-| vout_sigma_ss_cold | at most 6.666 mV | 4.00 mV | ss_cold, 40 seeds | schematic |
-| vout_sigma_ff_hot | at most 6.666 mV | 4.18 mV | ff_hot, 40 seeds | schematic |
+| pm | at least 45 deg | 55.2 deg | ff_hot, 1 uA | schematic (the specification asks for the extracted core) |
+| undershoot | at most 150 mV | 38.6 mV | ff_hot | schematic |
+| vout_sigma_tt | at most 6.666 mV | 3.95 mV | tt, 40 seeds | schematic |
+| vout_sigma_ss_cold | at most 6.666 mV | 4.05 mV | ss_cold, 40 seeds | schematic |
+| vout_sigma_ff_hot | at most 6.666 mV | 3.85 mV | ff_hot, 40 seeds | schematic |
 | model_sigma_* and model agreement | at most 6.666 mV, within 25% | not measured | | the model is not built |
 | psrr (stretch) | at least 30 dB | 18.1 dB, unmet | ss_cold, 500 uA, 10 kHz | schematic |
 | bias_current (own row) | 75 nA to 500 nA | 122 nA to 209 nA | ss_cold, ff_hot | schematic |
-| startup_peak_slow (own row) | at most 1.32 V | 1.291 V | ss_cold, 1 ms ramp | schematic |
-| gain_margin (own row) | at least 10 dB | 20.5 dB | ff_hot, 1 uA | schematic |
+| startup_peak_slow (own row) | at most 1.32 V | 1.229 V | ff_hot, 1 ms ramp | schematic |
+| gain_margin (own row) | at least 10 dB | 20.6 dB | tt, 1 uA | schematic |
 
 The model, the drawn core and three of the four planted faults are not built yet. They are listed in `signoff/pending` with every unmet figure, and CI prints that list.
 
@@ -98,4 +98,4 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `psrr` | Supply rejection at 10 kHz and 500 uA |
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
 
-`make review` repeats the runs recorded in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.
+`make review` repeats the runs recorded in `doc/design_review.rst`, and `make crossings` runs the benches at the corner crossings (`tests/crossings/serldo_crossings.toml`), outside CI. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.

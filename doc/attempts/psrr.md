@@ -1,6 +1,6 @@
 # Supply rejection at 10 kHz (stretch row psrr)
 
-The stretch row asks for 30 dB at 10 kHz and 500 uA. The circuit as committed gives 18.1 dB at ss_cold, 19.2 dB at tt and 20.2 dB at ff_hot (`psrr`, schematic). At 10 kHz the main loop has a gain of roughly 12 dB to 19 dB left, because its unity-gain frequency is held near 30 kHz to 40 kHz for phase margin at 1 uA, and the figure follows that loop gain.
+The stretch row asks for 30 dB at 10 kHz and 500 uA. The circuit as committed gives 18.1 dB at ss_cold, 19.1 dB at tt and 20.2 dB at ff_hot (`psrr`, schematic). At 10 kHz the main loop has a gain of roughly 12 dB to 19 dB left, because its unity-gain frequency is held near 30 kHz to 40 kHz for phase margin at 1 uA, and the figure follows that loop gain.
 
 ## Attempt 1: capacitor from GATE to VIN
 
