@@ -44,6 +44,8 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | startup_peak_slow (own row) | at most 1.32 V | 1.229 V | ff_hot, 1 ms ramp | schematic |
 | gain_margin (own row) | at least 10 dB | 20.6 dB | tt, 1 uA | schematic |
 
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25 every row was met there, with VOUT from 1.1992 V to 1.2003 V, phase margin 54.7 deg or more, start-up within 58.9 us, a slow-ramp peak of 1.240 V at most and an undershoot of 44.1 mV at most.
+
 The model, the drawn core and three of the four planted faults are not built yet. They are listed in `signoff/pending` with every unmet figure, and CI prints that list.
 
 ## Set-up
