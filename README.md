@@ -100,4 +100,4 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `psrr` | Supply rejection at 10 kHz and 500 uA |
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
 
-`make review` repeats the runs recorded in `doc/design_review.rst`, and `make crossings` runs the benches at the corner crossings (`tests/crossings/serldo_crossings.toml`), outside CI. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.
+`make review` repeats the runs recorded in `doc/design_review.rst`, and `make crossings` runs the benches at the corner crossings (`tests/cases/serldo_crossings.toml`), outside CI. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.
