@@ -37,6 +37,8 @@ review:
 	for corner in tt ss_cold; do \
 		signoff sim signoff/serldo.toml startup_late_bias --corner $$corner --at tlate=1e-5,3e-5 | tee build/review/startup_late_bias_$$corner.txt; \
 	done
+	signoff sim signoff/serldo.toml loop --corner ss_cold --at vdd=1.95 | tee build/review/loop_ss_cold_1v95.txt
+	signoff sim signoff/serldo.toml brownout --at iload=1e-6,5e-4 | tee build/review/brownout.txt
 
 # corner crossings, outside CI
 CROSSINGS := ff_hot_lowv,ss_hot,ff_cold,ss_cold_rclow,ff_hot_rchigh,tt_rchigh

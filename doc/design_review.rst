@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan of serldo was checked by hand calculation against the kit's model cards before any design work, and again after its compensation changed. The table keeps each failing case that held for the plan, how the design answers it, and the run that shows the answer. Figures are from schematic runs of the blocks as committed with this table, by ``signoff sim`` at each corner. The review runs that the table names are repeated with ``make review``, and the corner crossings (ss and ff at the other temperature end and supply, and passives against transistors) with ``make crossings``.
+The plan of serldo was checked by hand calculation against the kit's model cards before any design work, and again after its compensation changed. Once the first-cut circuit stood, it was read a third time, by simulation, for the parts that had departed from the plan (the damping of the inner loop, the helper device on the IB line, the hold without pull-down, the lvt mirror and the stacked NMOS units). The table keeps each failing case that held, how the design answers it, and the run that shows the answer.
+
+Figures are from schematic runs of the blocks as committed with this table, by ``signoff run`` and ``signoff sim`` at each corner. The review runs that the table names are repeated with ``make review``, and the corner crossings (ss and ff at the other temperature end and supply, and passives against transistors) with ``make crossings``.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +18,7 @@ The plan of serldo was checked by hand calculation against the kit's model cards
      - Test or run, and what it printed
    * - Start-up overshoot. With a 20 pF Cc from VOUT to GATE, GATE must follow VIN at 0.16 V/us once VOUT reaches 1.2 V, which needs 3.2 uA from an input device that can give 0.2 uA to 0.75 uA, so VOUT peaks near 1.42 V.
      - critical
-     - Cc (6 pF) returns through the output-side NMOS cascode, so GATE carries only its own capacitance and VOUT rises at the tail current over Cc.
+     - Cc (8.7 pF) returns through the output-side NMOS cascode, so GATE carries only its own capacitance and the gate snubber, and VOUT rises at the tail current over Cc.
      - ``startup`` at tt, ss_cold and ff_hot: peak 1.1999 V, 1.1999 V and 1.1994 V, each the settled output. ``make crossings`` adds tt with resistors and MIM high: 1.1999 V.
    * - Adaptive bias raises the output floor. At ss_cold, 1.6 V and 500 uA the sinks' saturation voltage grows to 0.5 V or more and the loop settles near 250 uA.
      - critical
@@ -26,15 +31,15 @@ The plan of serldo was checked by hand calculation against the kit's model cards
    * - The offset budget's rule that the sinks' gm stays under a third of gm1 cannot be met, and 30 um2 devices give 12.6 mV of output sigma.
      - major
      - Devices are sized by area: pair 160 um2 a side, NMOS units 100 um2, mirror 200 um2 a side (lvt). The sinks were stacked to L = 40 um after the first mismatch run (output sigma 6.31 mV at ss_cold).
-     - ``mc`` (40 seeds): output sigma 3.95 mV at tt, 4.05 mV at ss_cold, 3.85 mV at ff_hot. The model's term for each device group waits for the model.
+     - ``mc`` (40 seeds): output sigma 4.07 mV at tt, 4.19 mV at ss_cold, 3.96 mV at ff_hot. The model's term for each device group waits for the model.
    * - The ramp counts the divider twice, and two independent 40-sample sigmas miss 25% in 12% to 18% of cases.
      - major
      - The ramp will drive INP and FB through 1 kOhm each, and the model will use the seeds and instance order of ``mc``.
      - Not built. The model and its seed-by-seed test are listed in ``signoff/pending``.
    * - Phase margin was budgeted at nominal Cc. At ff_hot with the MIM at low density direct Miller gave 45 deg to 56 deg.
      - major
-     - Current-buffer compensation, budgeted at ff_hot with cap low, with Cf added as below.
-     - ``loop`` at ff_hot, 1 uA: phase margin 55.2 deg, gain margin 20.6 dB, unity-gain frequency 30.6 kHz. The DC loop gain there is 55.5 dB, under the plan's 60 dB, because the lvt mirror and its cascode share only 0.37 V above GATE. ``make crossings`` (ss and ff with resistors and MIM both high and both low): phase margin 54.7 deg or more.
+     - Current-buffer compensation, budgeted at ff_hot with cap low, with the gate snubber below.
+     - ``loop`` at ff_hot, 1 uA: phase margin 55.6 deg, gain margin 23.8 dB, unity-gain frequency 30.8 kHz. The DC loop gain there is 55.5 dB, under the plan's 60 dB, because the lvt mirror and its cascode share only 0.37 V above GATE. ``make crossings`` (ss and ff with resistors and MIM both high and both low): phase margin 55.1 deg or more.
    * - The pass device at long L cannot carry 500 uA at ss_cold.
      - minor
      - pfet_01v8, W = 160 um, L = 0.18 um.
@@ -42,19 +47,19 @@ The plan of serldo was checked by hand calculation against the kit's model cards
    * - Run time of about 340 ngspice runs.
      - minor
      - The model's ramps will run in a pool of at most four workers.
-     - ``signoff run signoff/serldo.toml`` takes about 30 s on 8 cores without the model, and ``.ci/run`` about 1 minute.
+     - ``signoff run signoff/serldo.toml`` takes about 40 s on 8 cores without the model, and ``.ci/run`` about 1.5 minutes.
    * - The soft start runs at the tail current over Cc. At ss_cold with cap high it settles 72 us to 98 us after the ramp starts.
      - major
      - The tail is two units (244 nA at ss_cold). The IB line, which holds several pF of NMOS gates, is charged by a helper device while GATE is held, so the amplifier is ready by the end of the ramp.
-     - ``startup`` at ss_cold: VOUT reaches 0.6 V, 1.0 V and 1.176 V at 23.5 us, 40.4 us and 62.3 us, and settles at 62.3 us. At tt 48.2 us, at ff_hot 38.2 us.
+     - ``startup`` at ss_cold: VOUT reaches 0.6 V, 1.0 V and 1.176 V at 25.6 us, 45.1 us and 71.0 us, and settles at 71.0 us. At tt 54.9 us, at ff_hot 43.7 us.
    * - A late bias lets the pass device set the peak. If IB arrives after VIN is up, the cascode pulls GATE onto CC and VOUT heads for 1.34 V to 1.39 V.
      - major
-     - GATE is held at VIN until the amplifier's own bias flows, and CC settles before the hold is released. The bias arrives by VIN = 0.80 V on the 10 us ramp.
-     - ``startup_late_bias`` (ideal current for the bias, diagnostic): peak 1.1999 V at tt and at ss_cold, for arrival at 10 us and at 30 us. Settling 47.8 us and 67.6 us at tt, 54.2 us and 73.9 us at ss_cold. Note that the helper device on the IB line lets the amplifier run on its own current before the late bias arrives, so this run no longer shows the amplifier waiting for IB.
+     - GATE is held at VIN until the amplifier's own bias flows, and CC settles before the hold is released. The bias arrives by VIN = 0.90 V on the 10 us ramp.
+     - ``startup_late_bias`` (ideal current for the bias, diagnostic): peak 1.1999 V at tt and at ss_cold, for arrival at 10 us and at 30 us. Settling 55.3 us and 75.1 us at tt, 61.3 us and 81.0 us at ss_cold. Note that the helper device on the IB line lets the amplifier run on its own current before the late bias arrives, so this run no longer shows the amplifier waiting for IB.
    * - A break between VOUT and VTOP leaves the loop through Cc, the cascode and GATE closed. That loop crosses unity near 1 MHz at 500 uA with 10 deg to 20 deg of margin, while the bench reads 70 deg or more.
      - critical
-     - ``loop`` also breaks at GATE, which cuts every loop, and reports the lowest margin over both breaks and every unity crossing. A 1.6 pF Cf from VOUT to GATE damps the inner loop, the pair moved to moderate inversion and the cascodes to 300 nA. A project row holds the gain margin at 10 dB.
-     - ``loop`` before the fix: 3 deg at 500 uA and tt. After it: 55.2 deg to 74.8 deg over tt, ss_cold and ff_hot and 1 uA to 500 uA, gain margin 20.6 dB or more.
+     - ``loop`` also breaks at GATE, which cuts every loop, and reports the lowest margin over both breaks and every unity crossing. The inner loop is damped by the gate snubber, the pair runs in moderate inversion and the cascodes at 300 nA. A project row holds the gain margin at 10 dB.
+     - ``loop`` before the fix: 3 deg at 500 uA and tt. After it: 55.6 deg to 66.2 deg over tt, ss_cold and ff_hot and 1 uA to 500 uA, gain margin 23.8 dB or more.
    * - A bias stuck at zero current passes ``bias_start`` with 0 us, since a dead current is within 10% of itself.
      - major
      - ``bias`` prints no start time unless the final IB lies between 75 nA and 500 nA, and a project row holds that window. The planted fault ``dead_bias_start`` miswires the start-up kick and must fail ``bias_start``.
@@ -62,4 +67,32 @@ The plan of serldo was checked by hand calculation against the kit's model cards
    * - A slow supply ramp lets VOUT follow VIN. On a 1 ms ramp the hold is released near VIN = 1.0 V, but a pfet_01v8 mirror cannot pull GATE up until VIN reaches about 1.35 V at ss_cold, so VOUT tracked VIN up to 1.291 V at ss_cold and 1.312 V at ss with resistors and MIM low.
      - major
      - The mirror is pfet_01v8_lvt, which conducts from VIN near 1.0 V. A project row holds the slow-ramp peak at 1.32 V.
-     - ``startup`` with a 1 ms ramp (row ``startup_peak_slow``): peak 1.225 V at tt, 1.214 V at ss_cold, 1.229 V at ff_hot, and 1.240 V or less over ``make crossings``.
+     - ``startup`` with a 1 ms ramp (row ``startup_peak_slow``): peak 1.235 V or less at the three corners, and 1.246 V or less over ``make crossings``.
+
+Circuit review
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it printed
+   * - A supply step from 1.6 V to 1.95 V with a 1 us edge at ss_cold and 500 uA took VOUT to 1.419 V, because a 1.6 pF Cf from VOUT to GATE, then the inner-loop damping, held GATE to VOUT.
+     - major
+     - Cf was replaced by a series 200 kOhm and 2 pF from GATE to VIN, with Cc at 8.7 pF. A project row holds the line-step peak at 1.32 V.
+     - ``line``: +18.0 mV and -17.2 mV at ff_hot, 500 uA, peak 1.217 V over every corner and load.
+   * - Cf cost 21 dB of supply rejection at 10 kHz (18.1 dB with it, 39.3 dB without).
+     - minor
+     - Same fix as above.
+     - ``psrr``: 34.3 dB at ss_cold, 35.2 dB at tt, 34.8 dB at ff_hot, so the stretch row is met.
+   * - A supply dip below dropout followed by a fast recovery overshoots. In dropout the loop drives GATE to its floor, and when VIN returns within 1 us the pass device stays on until GATE slews back up. With Cf the peak was 1.466 V at ff_hot, 1 uA.
+     - major
+     - Partly. Without Cf GATE slews faster and follows VIN through the snubber, but the peak is still above 1.32 V at light load. A dip below 0.9 V re-arms the hold and recovers cleanly. No specification row covers a dip, and the case is listed in ``signoff/pending``.
+     - ``brownout`` (dip to 1.0 V for 50 us, back in 1 us): peak 1.379 V at tt, 1.320 V at ss_cold and 1.396 V at ff_hot at 1 uA, 1.289 V or less at 500 uA. A dip to 0.5 V peaks at 1.202 V.
+   * - The operating point of ``loop`` at ss_cold with VIN = 1.95 V found the bias latch half on (IB 1281 nA), so no margin was printed there.
+     - minor
+     - The latch had a second self-consistent state. Eight copies of XM1 now pull its ``start`` node down against a 0.42/20 limiter.
+     - ``loop`` at ss_cold, 1.95 V: IB 127.5 nA, phase margin 58.5 deg to 62.4 deg, gain margin 28.3 dB or more.
