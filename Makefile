@@ -44,7 +44,7 @@ review:
 CROSSINGS := ff_hot_lowv,ss_hot,ff_cold,ss_cold_rclow,ff_hot_rchigh,tt_rchigh
 crossings:
 	mkdir -p build/crossings
-	for bench in reg startup loop step bias; do \
+	for bench in reg startup loop step bias line; do \
 		signoff sim tests/cases/serldo_crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.txt; \
 	done
 

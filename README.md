@@ -45,7 +45,7 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | line_peak (own row) | at most 1.32 V | 1.217 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | schematic |
 | gain_margin (own row) | at least 10 dB | 23.8 dB | ff_hot, 1 uA | schematic |
 
-`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25 every row was met there, with VOUT from 1.1992 V to 1.2003 V, phase margin 55.1 deg or more, start-up within 67.4 us and a slow-ramp peak of 1.246 V at most.
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25 every row was met there, with VOUT from 1.1992 V to 1.2003 V, phase margin 55.1 deg or more, start-up within 67.4 us, a slow-ramp peak of 1.246 V at most, a line-step peak of 1.220 V at most and an undershoot of 44.3 mV at most.
 
 The model, the drawn core and three of the four planted faults are not built yet. A supply dip below dropout with a recovery in 1 us still overshoots to 1.396 V at light load (`brownout`, no row). These are listed in `signoff/pending`, and CI prints that list.
 
