@@ -75,7 +75,7 @@ XMP3B vbpc vbpc mp3_mid VIN sky130_fd_pr__pfet_01v8 w=0.8 l=20 nf=1 ad=0.232 as=
 * output hold until this amplifier's own bias flows
 * The release node charges from a half-unit source into a gate capacitor, so CC reaches its
 * operating point while OUT is still held at VIN. It has no pull-down, so the hold device sees
-* VSG = 0 once released and leaks nothing into OUT.
+* VSG = 0 once released and leaks only its off current (0.3 nA at ff_hot) into OUT.
 XMP4 hold vbp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate capacitor of about 0.17 pF, a release about 3 us after IB arrives
 XMN5 VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
