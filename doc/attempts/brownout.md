@@ -13,4 +13,4 @@ With Cf (1.6 pF from VOUT to GATE) a dip to 1.1 V at ff_hot, 1 uA, recovering at
 | 1 us | 1.379 V | 1.320 V | 1.396 V | 1.289 V (ff_hot) |
 | 5 us (0.16 V/us) | 1.320 V | 1.294 V | 1.308 V | |
 
-A dip to 0.5 V re-arms the output hold and peaks at 1.202 V. A larger snubber capacitor (4 pF with 100 kOhm) made the peak worse (1.498 V at ff_hot) and cost phase margin. An overshoot comparator that pulls GATE up was considered and not built, because the output rises by 0.3 V within about 0.3 us of the supply edge, faster than a comparator on a budget of about 100 nA can answer.
+A dip to 0.5 V re-arms the output hold and peaks at 1.202 V. A larger snubber capacitor (4 pF with 100 kOhm) made the peak worse (1.498 V at ff_hot) and cost phase margin. An overshoot comparator that pulls GATE up was considered and not built, because at tt the output rose from 1.05 V to 1.30 V in 0.35 us during the 1 us supply edge (201.2 us to 201.5 us in `brownout`), faster than a comparator on a budget of about 100 nA can answer.
