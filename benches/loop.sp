@@ -25,7 +25,7 @@ Cload vout 0 1n
 Rload vout 0 {rload}
 
 * The reference has a second, half-on operating point, so its latch is given the running state.
-.nodeset v(xbias.start)=0 v(xbias.running)={vdd} v(xbias.pbias)={vdd - 0.6} v(xbias.nbias)=0.4 v(xbias.limit)={vdd}
+.nodeset v(xbias.start)=0 v(xbias.running)={vdd}
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ Cload vout 0 1n
 Rload vout 0 {rload}
 
 * The reference has a second, half-on operating point, so its latch is given the running state.
-.nodeset v(xdut.xbias.start)=0 v(xdut.xbias.running)={vdd} v(xdut.xbias.pbias)={vdd - 0.6} v(xdut.xbias.nbias)=0.4 v(xdut.xbias.limit)={vdd}
+.nodeset v(xdut.xbias.start)=0 v(xdut.xbias.running)={vdd}
 
 .control
 set num_threads=1
