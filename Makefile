@@ -32,7 +32,7 @@ check: gmid test signoff
 # review runs, recorded in doc/design_review.rst
 review:
 	mkdir -p build/review
-	signoff sim signoff/serldo.toml reg --corner ss_cold --at iload=2.5e-4,4e-4,5e-4 | tee build/review/reg_ss_cold.txt
+	signoff sim signoff/serldo.toml headroom --corner ss_cold --schematic --at iload=2.5e-4,4e-4,5e-4 | tee build/review/headroom_ss_cold.txt
 	signoff sim signoff/serldo.toml loop --corner ff_hot --at iload=1e-6 | tee build/review/loop_ff_hot.txt
 	for corner in tt ss_cold; do \
 		signoff sim signoff/serldo.toml startup_late_bias --corner $$corner --at tlate=1e-5,3e-5 | tee build/review/startup_late_bias_$$corner.txt; \

@@ -9,21 +9,25 @@ Vref vref_src 0 0.6
 Rref vref_src vref 50k
 
 .include $ROOT/cells/serldo_core.spice
-.include $ROOT/cells/serldo.spice
-Xdut vin 0 vref vout serldo
+
+* blocks in the order of serldo, with IB read through Vib
+Xbias vin 0 ib_bias serldo_bias
+Vib ib_bias ib 0
+Xcore vin 0 vref fb vout gate cc ib serldo_core
+Xpass vin gate vout cc serldo_pass
 
 * domain load
 Cload vout 0 1n
 Rload vout 0 {rload}
 
 * The reference has a second, half-on operating point, so its latch is given the running state.
-.nodeset v(xdut.xbias.start)=0 v(xdut.xbias.running)={vdd}
+.nodeset v(xbias.start)=0 v(xbias.running)={vdd}
 
 .control
 set num_threads=1
 op
 let vout_op = v(vout)
-let ib_na = 1e9 * @m.xdut.xcore.xea.xmn0a.msky130_fd_pr__nfet_01v8[id]
+let ib_na = 1e9 * i(vib)
 echo "vout_op_v = $&vout_op"
 echo "ib_na = $&ib_na"
 ac dec 20 10 10meg

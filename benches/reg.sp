@@ -20,32 +20,15 @@ Rload vout 0 {rload}
 
 .control
 set num_threads=1
-save vout vin i(vgnd) xdut.gate xdut.xcore.xea.tail xdut.cc xdut.xcore.xea.ms1a_mid
-+ @m.xdut.xcore.xea.xmip1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xea.xms1aa.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+save vout i(vgnd) xdut.gate
 tran 0.1u 300u
 
-* settled output and ground current
+* settled output, ground current and gate
 let vout_final = vout[length(vout)-1]
 let ignd_final = i(vgnd)[length(vout)-1] * 1e6
+let gate_v = v(xdut.gate)[length(vout)-1]
 echo "vout_v = $&vout_final"
 echo "ignd_ua = $&ignd_final"
-
-* headroom of the amplifier
-let last = length(vout)-1
-let gate_v = v(xdut.gate)[last]
-let tail_vsd = vin[last] - v(xdut.xcore.xea.tail)[last]
-let pair_id = @m.xdut.xcore.xea.xmip1.msky130_fd_pr__pfet_01v8_lvt[id]
-let sink_vdsat = @m.xdut.xcore.xea.xms1aa.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_vdsat = @m.xdut.xcore.xea.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-let pair_na = 2e9 * abs(pair_id[last])
-let sink_margin = v(xdut.cc)[last] - v(xdut.xcore.xea.ms1a_mid)[last] - sink_vdsat[last]
-let cascode_margin = gate_v - v(xdut.cc)[last] - cascode_vdsat[last]
 echo "gate_v = $&gate_v"
-echo "tail_vsd_v = $&tail_vsd"
-echo "pair_inp_na = $&pair_na"
-echo "sink_margin_v = $&sink_margin"
-echo "cascode_margin_v = $&cascode_margin"
 .endc
 .end

@@ -21,7 +21,7 @@ Rload vout 0 {rload}
 
 .control
 set num_threads=1
-save vout vin xdut.gate xdut.cc
+save vout vin xdut.gate xdut.cc i(vin)
 let tstop = tramp + 140e-6
 tran 0.05u $&tstop 0 0.05u
 
@@ -40,6 +40,10 @@ let gate_at_peak = vecmax(v(xdut.gate) * at_peak)
 let drive = gate_at_peak - peak
 echo "peak_v = $&peak"
 echo "gate_minus_vout_at_peak_v = $&drive"
+
+* peak supply current
+let inrush = vecmax(abs(i(vin))) * 1000
+echo "inrush_ma = $&inrush"
 
 * milestones of the rise
 let t_06 = -1
