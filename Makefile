@@ -5,35 +5,44 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff check review crossings clean
+.PHONY: all gmid gds test signoff check review crossings layout-png clean
 
-all: gmid
+all: gmid gds
 
 # gm/ID sizing tables
 gmid:
 	python3 tools/gmid.py --out build/gmid
+
+# drawn core
+gds:
+	python3 layout/serldo_core.py --out build/gds/serldo_core.gds
+
+# picture of the drawn core for the README, with KLayout's module
+layout-png: gds
+	$${PYTHON_EXE:-python3} layout/render.py build/gds/serldo_core.gds doc/img/serldo_core.png --width 600
 
 # unit tests of the project's own scripts
 test:
 	python3 -m pytest -q tests
 
 # sign-off of every configuration
-signoff: gmid
+signoff: gmid gds
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # continuous integration
-check: gmid test signoff
+check: gmid gds test signoff
 	@echo "make: open items in signoff/pending"
 	@cat signoff/pending
 
 # review runs, recorded in doc/design_review.rst
-review:
+review: gds
 	mkdir -p build/review
 	signoff sim signoff/serldo.toml headroom --corner ss_cold --schematic --at iload=2.5e-4,4e-4,5e-4 | tee build/review/headroom_ss_cold.txt
 	signoff sim signoff/serldo.toml loop --corner ff_hot --at iload=1e-6 | tee build/review/loop_ff_hot.txt
+	signoff sim signoff/serldo.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at tmax=1e-8 | tee build/review/startup_inrush.txt
 	for corner in tt ss_cold; do \
 		signoff sim signoff/serldo.toml startup_late_bias --corner $$corner --at tlate=1e-5,3e-5 | tee build/review/startup_late_bias_$$corner.txt; \
 	done
@@ -42,7 +51,7 @@ review:
 
 # corner crossings, outside CI
 CROSSINGS := ff_hot_lowv,ss_hot,ff_cold,ss_cold_rclow,ff_hot_rchigh,tt_rchigh
-crossings:
+crossings: gds
 	mkdir -p build/crossings
 	for bench in reg startup loop step bias line; do \
 		signoff sim tests/cases/serldo_crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.txt; \

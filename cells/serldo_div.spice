@@ -24,7 +24,5 @@ XRB8 b7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRD2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 
-* estimated wire load
-Cw_fb FB VSS 5f
 
 .ends serldo_div

@@ -86,16 +86,5 @@ XMH OUT hold VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=
 * ss_cold. This device adds a few hundred nA until the hold is released, then sees VSG = 0.
 XMK IB hold VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-Cw_tail tail VSS 5f
-Cw_cc CC VSS 5f
-Cw_fold fold VSS 5f
-Cw_mirror mirror VSS 3f
-Cw_out OUT VSS 5f
-Cw_vbp vbp VSS 3f
-Cw_vbnc vbnc VSS 3f
-Cw_vbpc vbpc VSS 3f
-Cw_ib IB VSS 3f
-Cw_hold hold VSS 2f
 
 .ends serldo_ea

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""serldo_core layout picture"""
+
+import argparse
+import os
+import pathlib
+
+import klayout.lay as lay
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw a PNG of a GDS with the kit's layer colours.")
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=900)
+    args = parser.parse_args()
+
+    # load the layout with the kit's layer properties
+    layer_properties = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    view = lay.LayoutView()
+    view.load_layout(args.gds)
+    if layer_properties.exists():
+        view.load_layer_props(str(layer_properties))
+    view.max_hier()
+    view.zoom_fit()
+
+    # write the picture, keeping the layout's aspect ratio
+    box = view.box()
+    height = int(args.width * box.height() / box.width())
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.save_image(args.png, args.width, height)
+    print(f"render: wrote {args.png} ({args.width} x {height})")
+
+
+if __name__ == "__main__":
+    main()
