@@ -24,8 +24,12 @@ save vout i(vgnd) xdut.gate
 tran 0.1u 300u
 
 * settled output, ground current and gate
+* The ground current is averaged over the last 50 us, because the extracted core's capacitors
+* to VSS make it alternate from one time step to the next (trapezoidal ringing).
 let vout_final = vout[length(vout)-1]
-let ignd_final = i(vgnd)[length(vout)-1] * 1e6
+let ignd_avg = 0
+meas tran ignd_avg avg i(vgnd) from=250u to=300u
+let ignd_final = ignd_avg * 1e6
 let gate_v = v(xdut.gate)[length(vout)-1]
 echo "vout_v = $&vout_final"
 echo "ignd_ua = $&ignd_final"

@@ -4,6 +4,8 @@ serldo start-up on a supply ramp at 500 uA
 .param rload={1.2/iload}
 .param tramp=10u
 .csparam tramp={tramp}
+.param tmax=50n
+.csparam tmax={tmax}
 
 * supply ramp from 0, reference already at 0.6 V
 Vin vin_src 0 PWL(0 0 {tramp} {vdd})
@@ -23,7 +25,7 @@ Rload vout 0 {rload}
 set num_threads=1
 save vout vin xdut.gate xdut.cc i(vin)
 let tstop = tramp + 140e-6
-tran 0.05u $&tstop 0 0.05u
+tran $&tmax $&tstop 0 $&tmax
 
 * last time outside 1.20 V +- 2%
 let outside = (vout lt 1.176) | (vout gt 1.224)
@@ -41,7 +43,7 @@ let drive = gate_at_peak - peak
 echo "peak_v = $&peak"
 echo "gate_minus_vout_at_peak_v = $&drive"
 
-* peak supply current
+* peak supply current; the 50 ns step can miss the top of the spike, so take a figure for the datasheet with tmax=10n
 let inrush = vecmax(abs(i(vin))) * 1000
 echo "inrush_ma = $&inrush"
 

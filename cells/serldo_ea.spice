@@ -73,9 +73,10 @@ XMP3A mp3_mid vbpc VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=20 nf=1 ad=0.232 as=0
 XMP3B vbpc vbpc mp3_mid VIN sky130_fd_pr__pfet_01v8 w=0.8 l=20 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * output hold until this amplifier's own bias flows
-* The release node charges from a half-unit source into a gate capacitor, so CC reaches its
-* operating point while OUT is still held at VIN. It has no pull-down, so the hold device sees
-* VSG = 0 once released and leaks only its off current (0.3 nA at ff_hot) into OUT.
+* The release node charges from a half-unit source into a gate capacitor. CC is still within
+* 30 mV of VSS at the release, so the output cascode pulls GATE down hard for a moment, which is
+* the start-up's inrush. The node has no pull-down, so the hold device sees VSG = 0 once
+* released and leaks only its off current (0.3 nA at ff_hot) into OUT.
 XMP4 hold vbp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate capacitor of about 0.17 pF, a release about 3 us after IB arrives
 XMN5 VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,7 +84,9 @@ XMN5 VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5 nf=1 ad=1.16 as=1.16 pd=8.
 XMH OUT hold VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * charge the IB line while held
 * The NMOS gates on IB add up to several pF, which IB alone would charge in about 40 us at
-* ss_cold. This device adds a few hundred nA until the hold is released, then sees VSG = 0.
+* ss_cold. This device adds 1.3 uA to 2.1 uA until the hold is released, then sees VSG = 0.
+* At l = 8 um it adds 0.2 uA to 0.3 uA and softens the release, but start-up at ss_cold then
+* settles about 12 us later.
 XMK IB hold VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 
