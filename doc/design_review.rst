@@ -3,7 +3,7 @@ Design review
 
 The plan of serldo was checked by hand calculation against the kit's model cards before any design work, and again after its compensation changed. Once the first-cut circuit stood, it was read a third time, by simulation, for the parts that had departed from the plan (the damping of the inner loop, the helper device on the IB line, the hold without pull-down, the lvt mirror and the stacked NMOS units). The table keeps each failing case that held, how the design answers it, and the run that shows the answer.
 
-Figures are from schematic runs of the blocks as committed with this table, by ``signoff run`` and ``signoff sim`` at each corner. The review runs that the table names are repeated with ``make review``, and the corner crossings (ss and ff at the other temperature end and supply, and passives against transistors) with ``make crossings``.
+The figures of the plan review and the circuit review are from schematic runs of the first-cut blocks, before the core was drawn, by ``signoff run`` and ``signoff sim`` at each corner. A fourth reading hunted what would break once the core was drawn and extracted and once the error-budget model was built, and its table gives figures from runs with the drawn core, extracted by Magic (C only), and the bias and pass cells as schematics. The review runs that the tables name are repeated with ``make review``, and the corner crossings (ss and ff at the other temperature end and supply, and passives against transistors) with ``make crossings``.
 
 Plan review
 -----------
@@ -96,3 +96,41 @@ Circuit review
      - minor
      - The latch had a second self-consistent state. Eight copies of XM1 now pull its ``start`` node down against a 0.42/20 limiter.
      - ``loop`` at ss_cold, 1.95 V: IB 127.5 nA, phase margin 58.5 deg to 62.4 deg, gain margin 28.3 dB or more.
+
+Review before drawing
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it printed
+   * - Probes into the core stop working once it is extracted. ``reg`` printed the tail voltage, a sink's middle node and three device figures from inside the amplifier. The extracted core is flat and renumbered, and signoff rewrites probes only for a drawn cell instanced in the deck itself, so ngspice would void every run of ``reg`` and with it function_tt, vout and ignd. ``psrr``, ``make review`` and ``make crossings`` would break the same way.
+     - critical
+     - ``reg`` prints only VOUT, the ground current and V(GATE). The headroom figures moved to the diagnostic bench ``headroom``, which ``make review`` runs with ``--schematic``. ``psrr`` instances bias, core and pass itself and reads IB through a series source, as ``loop`` does.
+     - ``signoff run signoff/serldo.toml`` with the core drawn: function_tt 1.1999 V, vout 1.1994 V to 1.2003 V, ignd 3.764 uA, psrr 34.5 dB or more. ``make review`` and ``make crossings`` ran to the end on the drawn core. ``headroom`` at ss_cold, 1.6 V, 500 uA (``--schematic``): V(GATE) 0.528 V, tail VSD 0.283 V, sink margin 0.130 V, cascode margin 0.244 V, as before.
+   * - The model's header would have no mismatch. Its rows have no samples, so the header that signoff gives it holds the plain sections and one seed. All 40 ramps would then be equal, and the model would print 0 mV and pass.
+     - critical
+     - Open. The model is not built yet. It must write, for sample N of 1 to 40, a copy of the header with MC_MM_SWITCH=1 and ``.option seed=N`` and nothing else changed, and fail when all crossings are equal.
+     - Not built. The model and its header test are listed in ``signoff/pending``.
+   * - Once the core is drawn, ``mc`` draws the extracted core's devices in Magic's order, dummies included, while a model that includes the schematic core draws other devices, so their samples would be unrelated.
+     - major
+     - Open, for the model. It must list serldo_bias, serldo_core and serldo_pass as its cells and include only ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The drawn core already changed the draw: the 40-seed output sigma moved from 4.07 mV, 4.19 mV and 3.96 mV (schematic) to 3.81 mV, 3.92 mV and 3.68 mV (extracted) at tt, ss_cold and ff_hot.
+     - ``mc`` in ``signoff run signoff/serldo.toml``. The seed-by-seed comparison waits for the model.
+   * - A planted input-pair fault that patches the schematic alone does nothing, because the drawn pair (160 um2 a side) is what is simulated, and a pair at true minimum area gives an offset that a ramp sized for 2 mV would miss.
+     - major
+     - Open, for the model. The fault must patch the schematic and the layout script together (the pair is the ``pair_slot`` rows of ``layout/serldo_core.py``), with ``make gds`` as its build, and set the pair near 10 um2 a side. The ramp's span must come from a coarse first ramp.
+     - ``fault_pair_min_area`` in ``signoff/pending``.
+   * - The amplifier's lag on a held output shifts the mean ramp crossing by about 3 mV input-referred at 10 mV/ms.
+     - moderate
+     - Open, for the model. Each seed's ramp must run up and then down, with the two crossings averaged, at 10 mV/ms or less.
+     - Waits for the model and its pytest case with a lagged pair of known offset.
+   * - The output hold's release kicks the output. On the 10 us ramp at 500 uA, GATE falls from VIN within about 1 us of the release, and the supply current peaks at several times the rated load. XMK feeds the IB line 1.3 uA to 2.1 uA while held, not the few hundred nA that its comment said, and CC is still within 30 mV of VSS at the release.
+     - minor
+     - ``startup`` prints the supply's peak current (``inrush_ma``). No row binds it, and it will be stated in the datasheet. XMK at l = 8 um cuts the peak to about 0.8 mA but settles 12 us later at ss_cold (83 us on the schematic against 71 us), so the release was left as it is, because that costs start-up margin. The comments on XMK and the hold were corrected.
+     - ``startup`` with a 10 ns step (``make review``), 10 us ramp at 500 uA, extracted core: 2.25 mA at tt, 1.50 mA at ss_cold and 1.89 mA at ff_hot, and 0.52 mA on the 1 ms ramp. On the schematic, before the core was drawn, the same runs gave 4.49 mA, 4.44 mA and 2.92 mA. The extracted capacitances soften the kick, and VOUT then settles later at ss_cold (77.7 us against 71.0 us).
+
+The drawn core was checked against the same rows. ``signoff run signoff/core.toml`` passes Magic's and KLayout's DRC and the LVS (60 devices and 8 ports), and its row core_gain (amplifier gain from FB to GATE) is 63.9 dB at ff_hot and 75.5 dB at tt against 60 dB. The phase margin at ff_hot and 1 uA is 55.2 deg with the extracted core against 55.6 deg on the schematic, and 55.2 deg is the lowest over the three corners and four loads. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT and 153 fF to the tail, of which 122 fF is the pair's well to the substrate. ``make crossings`` on the drawn core met every row at the six crossings: VOUT 1.1992 V to 1.2003 V, phase margin 54.8 deg or more, start-up within 71.1 us, a slow-ramp peak of 1.246 V at most, a line-step peak of 1.228 V at most and an undershoot of 44.9 mV at most.

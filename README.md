@@ -23,35 +23,38 @@ The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pai
 
 ## Results
 
-Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low), from the transistor schematic with estimated wire loads. None is from an extracted layout yet, and none from the model. Each comes from `make check` (which runs `signoff run signoff/serldo.toml`) on 2026-12-25, on the commit that last changed this table. That run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built.
+Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). The amplifier and divider (serldo_core) are simulated from their drawn layout, extracted by Magic with capacitance only, and the bias and pass cells from their schematics, so the source "extracted core" below means that mix. None is from the model. Each figure comes from `signoff run signoff/serldo.toml` or `signoff run signoff/core.toml` (both run by `make check`) on 2026-12-25, on the commit that last changed this table. The regulator's run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built, and the core's run ends SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | schematic |
-| vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | schematic (the specification asks for the extracted core) |
-| ignd | at most 6 uA | 3.76 uA | tt, 1 uA | schematic |
-| startup_settle | at most 100 us | 71.0 us | ss_cold | schematic |
-| startup_peak | at most 1.32 V | 1.1999 V | tt | schematic |
-| bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | schematic |
-| pm | at least 45 deg | 55.6 deg | ff_hot, 1 uA | schematic (the specification asks for the extracted core) |
-| undershoot | at most 150 mV | 40.8 mV | ff_hot | schematic |
-| vout_sigma_tt | at most 6.666 mV | 4.07 mV | tt, 40 seeds | schematic |
-| vout_sigma_ss_cold | at most 6.666 mV | 4.19 mV | ss_cold, 40 seeds | schematic |
-| vout_sigma_ff_hot | at most 6.666 mV | 3.96 mV | ff_hot, 40 seeds | schematic |
+| function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | extracted core |
+| vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | extracted core |
+| ignd | at most 6 uA | 3.76 uA | tt, 1 uA | extracted core |
+| startup_settle | at most 100 us | 77.7 us | ss_cold | extracted core |
+| startup_peak | at most 1.32 V | 1.1999 V | tt | extracted core |
+| bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | schematic (serldo_bias alone) |
+| pm | at least 45 deg | 55.2 deg | ff_hot, 1 uA | extracted core (55.6 deg on the schematic) |
+| undershoot | at most 150 mV | 41.4 mV | ff_hot | extracted core |
+| vout_sigma_tt | at most 6.666 mV | 3.81 mV | tt, 40 seeds | extracted core |
+| vout_sigma_ss_cold | at most 6.666 mV | 3.92 mV | ss_cold, 40 seeds | extracted core |
+| vout_sigma_ff_hot | at most 6.666 mV | 3.68 mV | ff_hot, 40 seeds | extracted core |
 | model_sigma_* and model agreement | at most 6.666 mV, within 25% | not measured | | the model is not built |
-| psrr (stretch) | at least 30 dB | 34.3 dB | ss_cold, 500 uA, 10 kHz | schematic |
-| bias_current (own row) | 75 nA to 500 nA | 122 nA to 209 nA | ss_cold, ff_hot | schematic |
-| startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | schematic |
-| line_peak (own row) | at most 1.32 V | 1.217 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | schematic |
-| gain_margin (own row) | at least 10 dB | 23.8 dB | ff_hot, 1 uA | schematic |
+| psrr (stretch) | at least 30 dB | 34.5 dB | ss_cold, 500 uA, 10 kHz | extracted core |
+| bias_current (own row) | 75 nA to 500 nA | 122 nA to 209 nA | ss_cold, ff_hot | schematic (serldo_bias alone) |
+| startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | extracted core |
+| line_peak (own row) | at most 1.32 V | 1.225 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | extracted core |
+| gain_margin (own row) | at least 10 dB | 23.9 dB | ff_hot, 1 uA | extracted core |
+| core_gain (own row of the core) | at least 60 dB | 63.9 dB | ff_hot | extracted core, IB from a current source |
 
-`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25 every row was met there, with VOUT from 1.1992 V to 1.2003 V, phase margin 55.1 deg or more, start-up within 67.4 us, a slow-ramp peak of 1.246 V at most, a line-step peak of 1.220 V at most and an undershoot of 44.3 mV at most.
+The drawn core passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS (60 devices and 8 ports match), in `signoff run signoff/core.toml`.
 
-The model, the drawn core and three of the four planted faults are not built yet. A supply dip below dropout with a recovery in 1 us still overshoots to 1.396 V at light load (`brownout`, no row). These are listed in `signoff/pending`, and CI prints that list.
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the extracted core, every row was met there, with VOUT from 1.1992 V to 1.2003 V, phase margin 54.8 deg or more, start-up within 71.1 us, a slow-ramp peak of 1.246 V at most, a line-step peak of 1.228 V at most and an undershoot of 44.9 mV at most.
+
+The model and the input-pair fault that goes with it are not built yet. A supply dip below dropout with a recovery in 1 us still overshoots to 1.406 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, extracted core, no row). The open items are listed in `signoff/pending`, and CI prints that list.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice, Python 3 with NumPy and pytest, and the SKY130 PDK under `$PDK_ROOT`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice, Magic, netgen and KLayout (which signoff runs), Python 3 with NumPy, pytest and gdstk, and the SKY130 PDK under `$PDK_ROOT`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 Run the sign-off of the regulator (the main job):
 
@@ -59,7 +62,7 @@ Run the sign-off of the regulator (the main job):
 make signoff
 ```
 
-Run the tests, which build the gm/ID tables, run the unit tests and the sign-off of every configuration, and print the open items:
+Run the tests, which build the gm/ID tables and the drawn core's GDS, run the unit tests and the sign-off of every configuration, and print the open items:
 
 ```
 make check
@@ -77,10 +80,25 @@ Each block is one hand-written ngspice subcircuit under `cells/`, with the reaso
 | `serldo_ea` | VIN VSS INP INN OUT CC IB | Folded cascode with a pfet_01v8_lvt pair, stacked NMOS sinks, NMOS cascodes and a PMOS cascode mirror. CC is the source of the output-side cascode. OUT is held at VIN until the amplifier's own bias flows. |
 | `serldo_pass` | VIN GATE VOUT CC | pfet_01v8 pass device (W = 160 um, L = 0.18 um), Cc (8.7 pF, cap_mim_m3_1) from VOUT to CC, and a 200 kOhm res_high_po with 2 pF of cap_mim_m3_1 in series from GATE to VIN. |
 | `serldo_div` | VTOP FB VSS | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end. |
-| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB | Amplifier and divider, with INN on FB. |
+| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB | Amplifier and divider, with INN on FB. Drawn, see below. |
 | `serldo` | VIN VSS VREF VOUT | Bias, core and pass device, with VTOP on VOUT. |
 
-The devices were sized from the gm/ID tables that `make gmid` writes to `build/gmid/` (nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, L from 0.15 um to 20 um).
+The core's schematics carry no wire loads, because the core is simulated from its extraction. The devices were sized from the gm/ID tables that `make gmid` writes to `build/gmid/` (nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, L from 0.15 um to 20 um).
+
+## Layout
+
+The core is drawn by `layout/serldo_core.py`, which `make gds` runs to write `build/gds/serldo_core.gds`. The script has one function that draws a MOS column (one device, or a series stack) to the kit's rules and one that draws a resistor unit, a placement table of rows, and a table of wires. Every pin reaches its net by a met2 stub to a met3 track in the channel beside its row, and the tracks of one net meet on a met4 trunk. The cell is 101 um by 113 um (11,400 um2).
+
+![serldo_core layout](doc/img/serldo_core.png)
+
+| Group | Arrangement |
+|---|---|
+| Input pair | Cross-coupled quad of its four 4/20 halves (INP, FB in the lower row, FB, INP in the upper), a dummy at each end of both rows, in its own n-well on the tail with a tap ring |
+| NMOS sinks and bias units | One row of stacked 2.5/20 units sharing the IB gate, P A B B R and A A B Q with a p-tap column between the halves, dummies at both ends (A and B are the CC and fold sinks, R is MN0, P is MN1 and Q is MN3) |
+| PMOS cascode mirror | Common centroid A B B A of the lvt 5/20 halves, a dummy at each end |
+| Divider | Sixteen 0.69 um by 78.4 um units alternating T B B T between the legs, a dummy at each end, in a p-tap ring |
+
+`make layout-png` draws the picture with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT and 153 fF to the tail, most of it the pair's well (`signoff extract signoff/core.toml`). The extracted core is flat, so benches of the regulator probe only the core's ports, and `headroom` reaches inside the amplifier with `--schematic`.
 
 ## Testbenches
 
@@ -92,8 +110,8 @@ signoff sim signoff/serldo.toml startup --corner tt
 
 | Bench | Measures |
 |---|---|
-| `reg` | VOUT and ground current at the end of a transient, at a given supply and load, with V(GATE), the tail's VSD and the saturation margins of the output sink and cascode |
-| `startup` | Settling within 2% and the peak of VOUT after a 0 to 1.6 V ramp in `tramp` (10 us, and 1 ms for the slow row) at 500 uA |
+| `reg` | VOUT, the ground current (averaged over the last 50 us) and V(GATE) at the end of a transient, at a given supply and load |
+| `startup` | Settling within 2% and the peak of VOUT after a 0 to 1.6 V ramp in `tramp` (10 us, and 1 ms for the slow row) at 500 uA, and the supply's peak current (`tmax` sets the largest time step) |
 | `bias` | Bias current after 10 us and 1 ms supply ramps, loaded by the amplifier's input diode |
 | `loop` | Loop gain by double injection, broken at the pass gate and at the divider top, with the lowest phase and gain margins over both |
 | `step` | Undershoot for a 5 uA to 50 uA load step with 1 us edges |
@@ -102,5 +120,7 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `line` | VOUT excursions for supply steps between 1.6 V and 1.95 V with 1 us edges |
 | `brownout` | Diagnostic dip of the supply to `vdip` for 50 us and its recovery in `trise` |
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
+| `headroom` | Diagnostic, with `--schematic`: V(GATE), the tail's VSD, the pair's current and the saturation margins of the output sink and cascode |
+| `core_gain` | The core alone: the steepest slope of V(GATE) against FB in a DC sweep |
 
 `make review` repeats the runs recorded in `doc/design_review.rst`, and `make crossings` runs the benches at the corner crossings (`tests/cases/serldo_crossings.toml`), outside CI. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.
