@@ -27,12 +27,17 @@ tran 0.1u 300u
 * The ground current is averaged over the last 50 us, because the extracted core's capacitors
 * to VSS make it alternate from one time step to the next (trapezoidal ringing).
 let vout_final = vout[length(vout)-1]
-let ignd_avg = 0
 meas tran ignd_avg avg i(vgnd) from=250u to=300u
 let ignd_final = ignd_avg * 1e6
 let gate_v = v(xdut.gate)[length(vout)-1]
 echo "vout_v = $&vout_final"
-echo "ignd_ua = $&ignd_final"
+
+* An average over a window outside the run reads 0 instead of failing, so print no figure then.
+if ignd_avg > 0
+  echo "ignd_ua = $&ignd_final"
+else
+  echo "reg: no ground current over the averaging window"
+end
 echo "gate_v = $&gate_v"
 .endc
 .end
