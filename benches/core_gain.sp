@@ -1,6 +1,6 @@
 serldo amplifier gain on the core alone
 
-* supply, bias current from a high impedance, output held by the pass device's load
+* supply, bias current from a high impedance, VOUT held by a source
 Vin vin 0 {vdd}
 Ib vin ib 150n
 Vref vref_src 0 0.6
