@@ -1,0 +1,1 @@
+# serldo error-budget model
