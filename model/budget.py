@@ -1,0 +1,223 @@
+# serldo error budget
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import crossing, decks
+
+SEEDS = range(1, 41)
+WORKERS = 4
+NOMINAL_LOAD_A = 100e-6
+LOADS_A = (1e-6, 100e-6, 500e-6)
+SUPPLIES_V = (1.6, 1.95)
+BETA = 0.5
+
+# slopes in V/s (mV/ms); the coarse ramp spans a minimum-area pair, and each slower ramp spans the
+# crossings of the one before it, since the lag only shrinks as the slope falls
+COARSE = 100.0
+COARSE_SPAN_V = (-0.1, 0.1)
+FINE = 1.0
+SLOWER = 0.25
+MARGIN_V = 0.002
+IB_WINDOW_NA = (75, 500)
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Sample:
+    name: str
+    vin: float
+    iload: float
+    seed: int | None
+    tap_ratio: float = math.nan
+    offset_v: float = math.nan
+    lag_v: float = math.nan
+    residual_v: float = 0.0
+
+
+def run_ngspice(folder, name, deck):
+    """Run one deck in its own folder and return its figures."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise ModelError(f"{path}: ngspice exited with {result.returncode}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise ModelError(f"{path}: {line.strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{path}: unreadable figure {line.strip()!r}") from None
+    for key in ("tap_ratio", "ib_na", "ramp_written"):
+        if key not in figures:
+            raise ModelError(f"{path}: printed no {key}")
+    low, high = IB_WINDOW_NA
+    if not low <= figures["ib_na"] <= high:
+        raise ModelError(f"{path}: bias current {figures['ib_na']:.1f} nA outside {low} nA to {high} nA")
+    return figures
+
+
+def ramp(folder, name, header_path, netlist_path, sample, span, slope):
+    """One ramp from span[0] to span[1] and back, returning the tap ratio and the crossing."""
+    ramp_s = (span[1] - span[0]) / slope
+    settings = decks.RampSettings(
+        vin=sample.vin, iload=sample.iload, start_v=span[0], peak_v=span[1],
+        ramp_s=ramp_s, step_s=ramp_s / 2000)
+    ramp_file = f"{name}.txt"
+    figures = run_ngspice(folder, name, decks.ramp_deck(header_path, netlist_path, settings, ramp_file))
+    waveform = crossing.read_ramp(folder / ramp_file, settings.end_s)
+    try:
+        result = crossing.ramp_crossing(waveform)
+    except crossing.RampError as error:
+        raise ModelError(f"{folder / ramp_file}: {error}") from None
+    return figures["tap_ratio"], result
+
+
+def span_of(result):
+    """Span of the next, slower ramp: the crossings of this one with a margin."""
+    low, high = sorted((result.fall_v, result.rise_v))
+    return (low - MARGIN_V, high + MARGIN_V)
+
+
+def run_sample(sample, header, netlist_path, root):
+    """Coarse ramp for the span, fine ramp for the offset, with the divider tap read in each."""
+    folder = root / sample.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.spice"
+    if sample.seed is None:
+        header_path.write_text(header)
+    else:
+        header_path.write_text(decks.mismatch_header(header, sample.seed))
+
+    tap, coarse = ramp(folder, "coarse", header_path, netlist_path, sample, COARSE_SPAN_V, COARSE)
+    tap_fine, fine = ramp(folder, "fine", header_path, netlist_path, sample, span_of(coarse), FINE)
+    taps = [tap, tap_fine]
+    sample.offset_v = fine.offset_v
+    sample.lag_v = fine.lag_v
+
+    # extrapolate to zero slope: the lag grows as sqrt(m), so V(0) = 2 V(m/4) - V(m)
+    if sample.seed is None:
+        tap_slower, slower = ramp(folder, "slower", header_path, netlist_path, sample, span_of(fine), SLOWER)
+        taps.append(tap_slower)
+        sample.offset_v = 2 * slower.offset_v - fine.offset_v
+        sample.residual_v = fine.offset_v - sample.offset_v
+
+    # every run of a sample must draw the same devices
+    if max(taps) - min(taps) > 1e-9:
+        raise ModelError(f"{folder}: divider tap differs between runs: {taps}")
+
+    sample.tap_ratio = tap
+    print(f"model: {sample.name}: offset {1e3 * sample.offset_v:+.4f} mV, lag {1e3 * fine.lag_v:.3f} mV, "
+          f"tap {tap:.6f}", flush=True)
+    return sample
+
+
+def output_v(offset_v, tap_ratio, reference_v=decks.REFERENCE_V):
+    """Closed-loop output for an amplifier offset and a divider ratio."""
+    return (reference_v - offset_v) / tap_ratio
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    header_file = os.environ.get("SIGNOFF_HEADER")
+    netlist_file = os.environ.get("SIGNOFF_NETLIST")
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not all((corner, header_file, netlist_file, run_dir, vdd)):
+        raise ModelError("SIGNOFF_CORNER, _HEADER, _NETLIST, _DIR and _VDD must be set")
+    vdd = float(vdd)
+    root = Path(run_dir)
+    header = Path(header_file).read_text()
+    netlist_path = Path(netlist_file).resolve()
+
+    # systematic ramps without mismatch, mismatch ramps at the seeds of mc
+    systematic = {}
+    for vin, iload in [(vdd, load) for load in LOADS_A] + [(supply, NOMINAL_LOAD_A) for supply in SUPPLIES_V]:
+        key = (round(vin, 6), iload)
+        systematic.setdefault(key, Sample(f"nominal_{vin:g}v_{iload * 1e6:g}ua", vin, iload, None))
+    random = [Sample(f"seed_{seed:02d}", vdd, NOMINAL_LOAD_A, seed) for seed in SEEDS]
+    print(f"model: {corner}: {len(systematic)} nominal and {len(random)} mismatch ramps, "
+          f"{WORKERS} workers", flush=True)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_sample, sample, header, netlist_path, root)
+                for sample in list(systematic.values()) + random]
+        for job in jobs:
+            job.result()
+
+    # systematic terms at the output, VOUT = (VREF - Vos) / beta, summed linearly
+    def offset(vin, iload):
+        return systematic[(round(vin, 6), iload)].offset_v
+
+    nominal = systematic[(round(vdd, 6), NOMINAL_LOAD_A)]
+    tap = nominal.tap_ratio
+    terms = {
+        "divider_ratio_mv": output_v(0.0, tap) - output_v(0.0, BETA),
+        "amp_offset_mv": -offset(vdd, LOADS_A[0]) / tap,
+        "finite_gain_mv": -(offset(vdd, NOMINAL_LOAD_A) - offset(vdd, LOADS_A[0])) / tap,
+        "load_mv": -(offset(vdd, LOADS_A[-1]) - offset(vdd, NOMINAL_LOAD_A)) / tap,
+        "line_mv": -(offset(SUPPLIES_V[1], NOMINAL_LOAD_A) - offset(SUPPLIES_V[0], NOMINAL_LOAD_A)) / tap,
+    }
+    systematic_total = sum(abs(value) for value in terms.values())
+    vout_nominal = output_v(nominal.offset_v, tap)
+
+    # random terms: sigma(Vos) = m sigma(t), each term times its gain to the output, root-sum-square
+    times = [sample.offset_v / FINE for sample in random]
+    sigma_t = crossing.spread(times)
+    sigma_vos = FINE * sigma_t
+    amp_random = sigma_vos / tap
+    divider_random = crossing.spread([output_v(0.0, sample.tap_ratio) for sample in random])
+    sigma_out = math.hypot(amp_random, divider_random)
+
+    # per-seed output, for the comparison with mc, less the lag left at the fine slope
+    with open(root / "samples.csv", "w") as handle:
+        handle.write("seed,offset_mv,lag_mv,tap_ratio,vout_mv\n")
+        for sample in random:
+            vout = output_v(sample.offset_v - nominal.residual_v, sample.tap_ratio)
+            handle.write(f"{sample.seed},{1e3 * sample.offset_v:.6f},{1e3 * sample.lag_v:.6f},"
+                         f"{sample.tap_ratio:.9f},{1e3 * vout:.6f}\n")
+
+    print(f"model: {corner}: sigma(Vos) = m sigma(t) with m = {FINE:g} mV/ms")
+    print(f"slope_mv_per_ms = {FINE:g}")
+    print(f"slope_residual_mv = {1e3 * nominal.residual_v:.4f}")
+    print(f"sigma_t_ms = {1e3 * sigma_t:.6f}")
+    print(f"sigma_vos_mv = {1e3 * sigma_vos:.4f}")
+    print(f"mean_lag_mv = {1e3 * np.mean([sample.lag_v for sample in random]):.4f}")
+    for name, value in terms.items():
+        print(f"{name} = {1e3 * value:.4f}")
+    print(f"systematic_total_mv = {1e3 * systematic_total:.4f}")
+    print(f"vout_nominal_mv = {1e3 * vout_nominal:.4f}")
+    print(f"amp_random_mv = {1e3 * amp_random:.4f}")
+    print(f"divider_random_mv = {1e3 * divider_random:.4f}")
+    print(f"sigma_out_mv = {1e3 * sigma_out:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, crossing.RampError, decks.DeckError) as error:
+        print(f"model: failed: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,48 @@
+# Error-budget model tests
+
+import pytest
+
+from model import budget, crossing
+
+def echo_deck(*lines):
+    body = "\n".join(f'echo "{line}"' for line in lines)
+    return f"figures only\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
+
+
+def test_output_of_offset_and_ratio():
+    assert budget.output_v(0.0, 0.5) == pytest.approx(1.2)
+    assert budget.output_v(1e-3, 0.5) == pytest.approx(1.198)
+    assert budget.output_v(-1e-3, 0.5) == pytest.approx(1.202)
+    assert budget.output_v(0.0, 0.501) == pytest.approx(0.6 / 0.501)
+
+
+def test_span_covers_both_crossings_either_order():
+    lagged = crossing.Crossing(rise_v=4e-3, fall_v=-2e-3, slope_v_per_s=1.0)
+    early = crossing.Crossing(rise_v=-2e-3, fall_v=4e-3, slope_v_per_s=1.0)
+    expected = (-2e-3 - budget.MARGIN_V, 4e-3 + budget.MARGIN_V)
+    assert budget.span_of(lagged) == pytest.approx(expected)
+    assert budget.span_of(early) == pytest.approx(expected)
+
+
+def test_run_with_figures(tmp_path):
+    deck = echo_deck("tap_ratio = 0.5001", "ib_na = 150", "ramp_written = 1")
+    figures = budget.run_ngspice(tmp_path, "good", deck)
+    assert figures["tap_ratio"] == pytest.approx(0.5001)
+
+
+def test_run_without_tap_fails(tmp_path):
+    deck = echo_deck("ib_na = 150", "ramp_written = 1")
+    with pytest.raises(budget.ModelError, match="tap_ratio"):
+        budget.run_ngspice(tmp_path, "no_tap", deck)
+
+
+def test_run_with_dead_bias_fails(tmp_path):
+    deck = echo_deck("tap_ratio = 0.5", "ib_na = 2", "ramp_written = 1")
+    with pytest.raises(budget.ModelError, match="bias current"):
+        budget.run_ngspice(tmp_path, "dead_bias", deck)
+
+
+def test_run_with_ngspice_error_fails(tmp_path):
+    deck = "unknown model\nM1 d g 0 0 nokit_nmos w=1u l=1u\nV1 d 0 1\nV2 g 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(budget.ModelError):
+        budget.run_ngspice(tmp_path, "broken", deck)
