@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid gds test signoff check review crossings layout-png clean
+.PHONY: all gmid gds test signoff check review crossings layout-png datasheet model-compare clean
 
 all: gmid gds
 
@@ -55,6 +55,25 @@ crossings: gds
 	mkdir -p build/crossings
 	for bench in reg startup loop step bias line; do \
 		signoff sim tests/cases/serldo_crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.txt; \
+	done
+
+# datasheet plots from the benches' own runs, outside CI (needs matplotlib)
+# The start-up runs take the 10 us ramp only, to skip the slow row's 1 ms ramp.
+datasheet: gds layout-png
+	signoff sim signoff/serldo.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at tramp=1e-5
+	signoff sim signoff/serldo.toml step --corner tt,ss_cold,ff_hot
+	signoff sim signoff/serldo.toml loop --corner tt,ff_hot --at iload=1e-6,5e-4
+	signoff sim signoff/serldo.toml psrr --corner tt,ss_cold,ff_hot --at iload=5e-4
+	signoff sim signoff/serldo.toml mc --corner tt
+	signoff sim signoff/serldo.toml model --corner tt
+	signoff sim signoff/serldo.toml noise --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4
+	python3 tools/datasheet_plots.py build/signoff --out doc/img
+
+# the model against mc seed by seed, from the last signoff run of the regulator, outside CI
+model-compare:
+	mkdir -p build/model
+	for corner in tt ss_cold ff_hot; do \
+		python3 -m model.compare --corner $$corner | tee build/model/compare_$$corner.txt; \
 	done
 
 clean:

@@ -58,6 +58,14 @@ let iy = -i(vtop)
 let ti = (1 - iy) / iy
 let ttop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 
+* write both loop gains for the datasheet, in dB and degrees
+let ttop_db = db(ttop)
+let ttop_deg = 180 / pi * cph(ttop)
+let tgate_db = db(ac2.tgate)
+let tgate_deg = 180 / pi * cph(ac2.tgate)
+set filetype=ascii
+write loop.raw ttop_db ttop_deg tgate_db tgate_deg
+
 * lowest margin over both breaks and every unity crossing
 let freq = real(frequency)
 let pm_min = 999

@@ -31,6 +31,11 @@ let ib_na = 1e9 * i(vib)
 echo "vout_op_v = $&vout_op"
 echo "ib_na = $&ib_na"
 ac dec 20 10 10meg
+
+* write the response for the datasheet
+set filetype=ascii
+write psrr.raw vdb(vout)
+
 meas ac gain_10k find vdb(vout) at=10k
 meas ac gain_1k find vdb(vout) at=1k
 let psrr = -gain_10k

@@ -27,6 +27,10 @@ save vout vin xdut.gate xdut.cc i(vin)
 let tstop = tramp + 140e-6
 tran $&tmax $&tstop 0 $&tmax
 
+* write the waveforms for the datasheet
+set filetype=ascii
+write startup.raw time vout vin i(vin)
+
 * last time outside 1.20 V +- 2%
 let outside = (vout lt 1.176) | (vout gt 1.224)
 let last_out = vecmax(time * outside)

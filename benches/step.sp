@@ -17,7 +17,12 @@ Iload vout 0 PWL(0 0 10u 5u 150u 5u 151u 50u 250u 50u 251u 5u)
 .control
 set num_threads=1
 save vout
+save @iload[current]
 tran 0.02u 350u 0 0.05u
+
+* write the waveforms for the datasheet
+set filetype=ascii
+write step.raw vout @iload[current]
 
 * undershoot against the settled output before the step
 meas tran v_before find v(vout) at=149u
