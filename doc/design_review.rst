@@ -31,11 +31,11 @@ Plan review
    * - The offset budget's rule that the sinks' gm stays under a third of gm1 cannot be met, and 30 um2 devices give 12.6 mV of output sigma.
      - major
      - Devices are sized by area: pair 160 um2 a side, NMOS units 100 um2, mirror 200 um2 a side (lvt). The sinks were stacked to L = 40 um after the first mismatch run (output sigma 6.31 mV at ss_cold).
-     - ``mc`` (40 seeds): output sigma 4.07 mV at tt, 4.19 mV at ss_cold, 3.96 mV at ff_hot. The model's term for each device group waits for the model.
+     - ``mc`` (40 seeds): output sigma 4.07 mV at tt, 4.19 mV at ss_cold, 3.96 mV at ff_hot on the schematic, and 3.81 mV, 3.92 mV and 3.68 mV with the drawn core. The model splits the output sigma into the amplifier's offset (3.96 mV at tt, sigma(Vos) 1.98 mV) and the divider (0.91 mV). It does not split the amplifier by device group, since it ramps the extracted core.
    * - The ramp counts the divider twice, and two independent 40-sample sigmas miss 25% in 12% to 18% of cases.
      - major
-     - The ramp will drive INP and FB through 1 kOhm each, and the model will use the seeds and instance order of ``mc``.
-     - Not built. The model and its seed-by-seed test are listed in ``signoff/pending``.
+     - The ramp drives INP and FB through 1 kOhm each, the divider's tap is read in the same sample with FB undriven, and the model uses the seeds and instance order of ``mc``.
+     - ``tests/test_model_decks.py`` holds the model's header and device order against ``mc``'s decks at the three corners. ``make model-compare`` on ``signoff run signoff/serldo.toml``: correlation 0.9999 seed by seed at every corner, model 4.06 mV, 4.18 mV and 3.91 mV against ``mc``'s 3.81 mV, 3.92 mV and 3.68 mV (6.3% to 6.7%).
    * - Phase margin was budgeted at nominal Cc. At ff_hot with the MIM at low density direct Miller gave 45 deg to 56 deg.
      - major
      - Current-buffer compensation, budgeted at ff_hot with cap low, with the gate snubber below.
@@ -46,8 +46,8 @@ Plan review
      - ``reg`` at ss_cold, 1.6 V, 500 uA: V(GATE) 0.528 V. At ff_hot, 1.95 V, 1 uA: V(GATE) 1.581 V and VOUT 1.2000 V. The device leaks 3 nA at ff_hot with VSG = 0 (DC sweep).
    * - Run time of about 340 ngspice runs.
      - minor
-     - The model's ramps will run in a pool of at most four workers.
-     - ``signoff run signoff/serldo.toml`` takes about 40 s on 8 cores without the model, and ``.ci/run`` about 1.5 minutes.
+     - The model's ramps run in a pool of at most four workers, 45 samples a corner.
+     - ``signoff run signoff/serldo.toml`` takes 3.0 minutes on 8 cores with the model and its planted fault, and ``signoff run signoff/core.toml`` 36 s.
    * - The soft start runs at the tail current over Cc. At ss_cold with cap high it settles 72 us to 98 us after the ramp starts.
      - major
      - The tail is two units (244 nA at ss_cold). The IB line, which holds several pF of NMOS gates, is charged by a helper device while GATE is held, so the amplifier is ready by the end of the ramp.
@@ -114,20 +114,20 @@ Review before drawing
      - ``signoff run signoff/serldo.toml`` with the core drawn: function_tt 1.1999 V, vout 1.1994 V to 1.2003 V, ignd 3.764 uA, psrr 34.5 dB or more. ``make review`` and ``make crossings`` ran to the end on the drawn core. ``headroom`` at ss_cold, 1.6 V, 500 uA (``--schematic``): V(GATE) 0.528 V, tail VSD 0.283 V, sink margin 0.130 V, cascode margin 0.244 V, as before.
    * - The model's header would have no mismatch. Its rows have no samples, so the header that signoff gives it holds the plain sections and one seed. All 40 ramps would then be equal, and the model would print 0 mV and pass.
      - critical
-     - Open. The model is not built yet. It must write, for sample N of 1 to 40, a copy of the header with MC_MM_SWITCH=1 and ``.option seed=N`` and nothing else changed, and fail when all crossings are equal.
-     - Not built. The model and its header test are listed in ``signoff/pending``.
+     - For sample N of 1 to 40 the model writes a copy of the header with MC_MM_SWITCH=1 and ``.option seed=N`` and nothing else changed, and stops when every crossing is equal, a ramp has no crossing or a run fails.
+     - ``tests/test_model_decks.py`` compares the copy with an ``mc`` deck line by line at each corner, and ``tests/test_crossing.py`` fails on 40 equal crossings. The model's spread is 1.98 mV of Vos at tt, so the draw is on.
    * - Once the core is drawn, ``mc`` draws the extracted core's devices in Magic's order, dummies included, while a model that includes the schematic core draws other devices, so their samples would be unrelated.
      - major
-     - Open, for the model. It must list serldo_bias, serldo_core and serldo_pass as its cells and include only ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The drawn core already changed the draw: the 40-seed output sigma moved from 4.07 mV, 4.19 mV and 3.96 mV (schematic) to 3.81 mV, 3.92 mV and 3.68 mV (extracted) at tt, ss_cold and ff_hot.
-     - ``mc`` in ``signoff run signoff/serldo.toml``. The seed-by-seed comparison waits for the model.
+     - The model lists serldo_bias, serldo_core and serldo_pass as its cells and includes only ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so it ramps the extracted core as ``mc`` simulates it. The drawn core changed the draw: the 40-seed output sigma moved from 4.07 mV, 4.19 mV and 3.96 mV (schematic) to 3.81 mV, 3.92 mV and 3.68 mV (extracted).
+     - ``make model-compare``: each seed's predicted output follows its ``mc`` sample with a correlation of 0.9999 and an rms difference of 0.04 mV to 0.06 mV at each corner.
    * - A planted input-pair fault that patches the schematic alone does nothing, because the drawn pair (160 um2 a side) is what is simulated, and a pair at true minimum area gives an offset that a ramp sized for 2 mV would miss.
      - major
-     - Open, for the model. The fault must patch the schematic and the layout script together (the pair is the ``pair_slot`` rows of ``layout/serldo_core.py``), with ``make gds`` as its build, and set the pair near 10 um2 a side. The ramp's span must come from a coarse first ramp.
-     - ``fault_pair_min_area`` in ``signoff/pending``.
+     - ``fault_pair_min_area`` patches ``cells/serldo_ea.spice`` and ``pair_slot`` of ``layout/serldo_core.py`` together to 1/5 halves (10 um2 a side), with ``make gds`` as its build. A coarse ramp of ±100 mV finds the crossings, and each slower ramp spans those of the one before.
+     - ``signoff run signoff/serldo.toml``: the fault is caught by model_sigma_tt at 10.25 mV. On a copy, the patched core stays DRC and LVS clean and ``mc`` gives 10.1 mV at tt.
    * - The amplifier's lag on a held output shifts the mean ramp crossing by about 3 mV input-referred at 10 mV/ms.
      - moderate
-     - Open, for the model. Each seed's ramp must run up and then down, with the two crossings averaged, at 10 mV/ms or less.
-     - Waits for the model and its pytest case with a lagged pair of known offset.
+     - Each seed ramps up and then down at 1 mV/ms and averages the two crossings. The lags of the two directions are not equal, because GATE leaves a different rail on each, so about 0.1 mV to 0.3 mV of lag survives the average and changes with the load. The systematic terms are taken at zero slope, from ramps at 1 mV/ms and 0.25 mV/ms, as V(0) = 2 V(m/4) - V(m).
+     - ``tests/test_crossing.py`` recovers -1.5 mV from a lagged pair with 4 mV of lag. At tt, 100 uA, one nominal sample read -0.32 mV, -0.09 mV and -0.02 mV at 5, 1 and 0.25 mV/ms (lag 2.85 mV, 1.17 mV and 0.53 mV). The model's systematic outputs match ``reg`` within 0.5 mV at every corner and load that both run.
    * - The output hold's release kicks the output. On the 10 us ramp at 500 uA, GATE falls from VIN within about 1 us of the release, and the supply current peaks at several times the rated load. XMK feeds the IB line 1.3 uA to 2.1 uA while held, not the few hundred nA that its comment said, and CC is still within 30 mV of VSS at the release.
      - minor
      - ``startup`` prints the supply's peak current (``inrush_ma``). No row binds it, and it will be stated in the datasheet. XMK at l = 8 um cuts the peak to about 0.8 mA but settles 12 us later at ss_cold (83 us on the schematic against 71 us), so the release was left as it is, because that costs start-up margin. The comments on XMK and the hold were corrected.

@@ -23,7 +23,7 @@ The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pai
 
 ## Results
 
-Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). The amplifier and divider (serldo_core) are simulated from their drawn layout, extracted by Magic with capacitance only, and the bias and pass cells from their schematics, so the source "extracted core" below means that mix. None is from the model. Each figure comes from `signoff run signoff/serldo.toml` or `signoff run signoff/core.toml` (both run by `make check`) on 2026-12-25, on the commit that last changed this table. The regulator's run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built, and the core's run ends SIGNOFF PASS.
+Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). The amplifier and divider (serldo_core) are simulated from their drawn layout, extracted by Magic with capacitance only, and the bias and pass cells from their schematics, so the source "extracted core" below means that mix. The model rows come from the error-budget model, which ramps the same cells. Each figure comes from `signoff run signoff/serldo.toml` or `signoff run signoff/core.toml` (both run by `make check`) on 2026-12-25, on the commit that last changed this table. Both runs end SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives least, typical and greatest figures, the error budget term by term at each corner, the output noise and the plots.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -38,7 +38,10 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | vout_sigma_tt | at most 6.666 mV | 3.81 mV | tt, 40 seeds | extracted core |
 | vout_sigma_ss_cold | at most 6.666 mV | 3.92 mV | ss_cold, 40 seeds | extracted core |
 | vout_sigma_ff_hot | at most 6.666 mV | 3.68 mV | ff_hot, 40 seeds | extracted core |
-| model_sigma_* and model agreement | at most 6.666 mV, within 25% | not measured | | the model is not built |
+| model_sigma_tt | at most 6.666 mV | 4.06 mV | tt, 40 seeds | model |
+| model_sigma_ss_cold | at most 6.666 mV | 4.18 mV | ss_cold, 40 seeds | model |
+| model_sigma_ff_hot | at most 6.666 mV | 3.91 mV | ff_hot, 40 seeds | model |
+| model agreement (goals) | within 25% of `mc` | 6.7% | ss_cold (6.6% at tt, 6.3% at ff_hot) | model against extracted core |
 | psrr (stretch) | at least 30 dB | 34.5 dB | ss_cold, 500 uA, 10 kHz | extracted core |
 | bias_current (own row) | 75 nA to 500 nA | 122 nA to 209 nA | ss_cold, ff_hot | schematic (serldo_bias alone) |
 | startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | extracted core |
@@ -50,11 +53,13 @@ The drawn core passes Magic's full DRC, KLayout's DRC deck of the kit and the LV
 
 `make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the extracted core, every row was met there, with VOUT from 1.1992 V to 1.2003 V, phase margin 54.8 deg or more, start-up within 71.1 us, a slow-ramp peak of 1.246 V at most, a line-step peak of 1.228 V at most and an undershoot of 44.9 mV at most.
 
-The model and the input-pair fault that goes with it are not built yet. A supply dip below dropout with a recovery in 1 us still overshoots to 1.406 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, extracted core, no row). The open items are listed in `signoff/pending`, and CI prints that list.
+Three planted faults are caught in every run: a miswired bias start-up (`dead_bias_start`, by bias_start), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.5 deg) and an input pair at 10 um2 a side in both schematic and layout (`fault_pair_min_area`, by model_sigma_tt, 10.25 mV). The core's configuration catches the divider strapped one unit off its centre (`fault_divider_tap`, by LVS).
+
+A supply dip below dropout with a recovery in 1 us still overshoots to 1.406 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, extracted core, no row). Both are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice, Magic, netgen and KLayout (which signoff runs), Python 3 with NumPy, pytest and gdstk, and the SKY130 PDK under `$PDK_ROOT`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice, Magic, netgen and KLayout (which signoff runs), Python 3 with NumPy, pytest and gdstk, and the SKY130 PDK under `$PDK_ROOT`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 Run the sign-off of the regulator (the main job):
 
@@ -100,6 +105,17 @@ The core is drawn by `layout/serldo_core.py`, which `make gds` runs to write `bu
 
 `make layout-png` draws the picture with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT and 153 fF to the tail, most of it the pair's well (`signoff extract signoff/core.toml`). The extracted core is flat, so benches of the regulator probe only the core's ports, and `headroom` reaches inside the amplifier with `--schematic`.
 
+## Error-budget model
+
+The model (`model/`, run by signoff as the command bench `model`) measures the amplifier's input-referred offset by the open-loop ramp method. For each of the 40 seeds of `mc` it writes a copy of signoff's header with mismatch on and that seed, instances serldo_bias, serldo_core and serldo_pass as `serldo` does, holds VOUT at 1.20 V with the 100 uA load on it, reads the divider's tap with FB undriven, and then ramps INP up and FB down through 1 kOhm each, up and back, at 1 mV/ms. The offset is where the holding source's current passes through zero, averaged over the two directions, and sigma(Vos) = m sigma(t). Nominal ramps without mismatch at the corner's supply and at 1.6 V and 1.95 V, and at 1 uA, 100 uA and 500 uA, give the systematic terms. The model prints every term, the systematic total and the output sigma (`model.sigma_out_mv`), and writes each seed's predicted output to `samples.csv` in its run folder. It runs four ngspice processes at a time, each in its own folder, and stops with an error when a run fails, a ramp has no crossing, or every seed gives the same crossing.
+
+| File | Contents |
+|---|---|
+| `model/crossing.py` | Reading a ramp's waveform and finding its two crossings |
+| `model/decks.py` | The mismatch copy of the header and the ramp deck |
+| `model/budget.py` | The pool of ramps and the budget's equations |
+| `model/compare.py` | The model against `mc` seed by seed (`make model-compare`, after `make signoff`) |
+
 ## Testbenches
 
 The testbenches are plain ngspice decks under `benches/`. signoff adds the models, corner, temperature and cells. You can run one at one corner while you work:
@@ -122,5 +138,7 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
 | `headroom` | Diagnostic, with `--schematic`: V(GATE), the tail's VSD, the pair's current and the saturation margins of the output sink and cascode |
 | `core_gain` | The core alone: the steepest slope of V(GATE) against FB in a DC sweep |
+| `model` | Command bench: the error-budget model above |
+| `noise` | Diagnostic: output noise density at 1 kHz and 10 kHz and its integral from 10 Hz to 100 kHz, an estimate from `.noise`, with the bench's own resistors noiseless |
 
-`make review` repeats the runs recorded in `doc/design_review.rst`, and `make crossings` runs the benches at the corner crossings (`tests/cases/serldo_crossings.toml`), outside CI. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.
+`make review` repeats the runs recorded in `doc/design_review.rst`, `make crossings` runs the benches at the corner crossings (`tests/cases/serldo_crossings.toml`), and `make datasheet` runs the benches behind the datasheet's plots and draws them (`tools/datasheet_plots.py`), all outside CI. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.

@@ -1,0 +1,135 @@
+# serldo datasheet
+
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It regulates 1.20 V from a 1.6 V to 1.95 V supply for loads of 1 uA to 500 uA, with the domain's own 1 nF as its only output capacitance, and draws 3.8 uA of its own at the typical corner. A folded-cascode amplifier with an lvt input pair drives a pfet_01v8 pass device, and the Miller capacitor returns through the amplifier's output cascode, so the start-up is soft and needs no output capacitor beyond the load's. No trim is applied, so every figure below is untrimmed.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VIN | supply | 1.6 V to 1.95 V |
+| VSS | ground | substrate and return |
+| VREF | input | 0.6 V reference, from a source of up to 50 kOhm (the impedance of every testbench). The pin draws no DC current. |
+| VOUT | output | 1.20 V to the retention domain, which must hold its 1 nF on this node |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, VIN | 1.6 | 1.8 | 1.95 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Load current | 1 | | 500 | uA |
+| Output capacitance (the domain's own) | | 1 | | nF |
+| Reference, VREF | | 0.6 | | V |
+
+## Sources of the figures
+
+Every figure names its source and the run that made it. All runs were made on 2026-12-25 from the commit that added this datasheet.
+
+| Source | Meaning |
+|---|---|
+| extracted core | serldo_core (amplifier and divider) simulated from its drawn layout, extracted by Magic with capacitance only, with serldo_bias and serldo_pass from their schematics |
+| schematic | the block's own schematic (serldo_bias alone) |
+| model | the error-budget model (`python3 -m model.budget`), from open-loop ramps of the same extracted core, bias and pass |
+
+| Run | Command |
+|---|---|
+| R1 | `signoff run signoff/serldo.toml` (SIGNOFF PASS) |
+| R2 | `signoff run signoff/core.toml` (SIGNOFF PASS) |
+| R3 | `make datasheet`, which runs `signoff sim` of `loop`, `psrr` and `noise` at the corners named in the Makefile |
+| R4 | `signoff sim signoff/serldo.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at tramp=1e-5 --at tmax=1e-8`, and `signoff sim signoff/serldo.toml brownout --at iload=1e-6,5e-4` (both in `make review`) |
+
+signoff labels every row of R1 "met on the schematic", because that configuration is of kind models and serldo_bias and serldo_pass stay schematic. The cells file of each run (`build/signoff/serldo/spec/BENCH/RUN/cells.spice`) shows that serldo_core is Magic's extraction.
+
+## Electrical characteristics
+
+Min and Max are over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low) and over the conditions given. Typ is the figure at tt, at its worst over the conditions where several apply.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Output voltage | no mismatch, 1 uA to 500 uA, VIN 1.6 V to 1.95 V | 1.1994 | 1.1999 | 1.2003 | V | extracted core | R1 |
+| Output sigma | mismatch, 40 seeds, 100 uA | 3.68 | 3.81 | 3.92 | mV | extracted core | R1 |
+| Output sigma | model, 40 seeds, 100 uA | 3.91 | 4.06 | 4.18 | mV | model | R1 |
+| Ground current | 1 uA load, load excluded | | 3.76 | | uA | extracted core | R1 |
+| Start-up time to within 2% | 0 to 1.6 V in 10 us, 500 uA | 45.5 | 58.2 | 77.7 | us | extracted core | R1 |
+| Start-up peak | 0 to 1.6 V in 10 us, 500 uA | 1.1994 | 1.1999 | 1.1999 | V | extracted core | R1 |
+| Start-up peak | 0 to 1.6 V in 1 ms, 500 uA | 1.213 | 1.229 | 1.235 | V | extracted core | R1 |
+| Bias current | after 10 us and 1 ms ramps | 122 | 158 | 209 | nA | schematic | R1 |
+| Phase margin | 1 uA, 10 uA, 100 uA, 500 uA | 55.2 | 57.0 | 66.0 | deg | extracted core | R1 |
+| Gain margin | 1 uA to 500 uA | 23.9 | 25.0 | 33.3 | dB | extracted core | R1 |
+| DC loop gain | 1 uA and 500 uA, tt and ff_hot | 55.5 | 86.2 | 88.2 | dB | extracted core | R3 |
+| Amplifier DC gain, FB to GATE | pass cell as load | 63.9 | 75.5 | 75.5 | dB | extracted core | R2 |
+| Load-step undershoot | 5 uA to 50 uA, 1 us edges | 34.2 | 37.9 | 41.4 | mV | extracted core | R1 |
+| Line-step peak | VIN 1.6 V to 1.95 V in 1 us | 1.208 | 1.223 | 1.225 | V | extracted core | R1 |
+| Supply rejection | 10 kHz, 500 uA | 34.5 | 35.4 | 35.4 | dB | extracted core | R1 |
+| Supply rejection | 1 kHz, 500 uA | 52.6 | 54.0 | 54.0 | dB | extracted core | R3 |
+
+The ground current is held at tt by the specification. At a 1 uA load it is 3.17 uA at ss_cold and 4.58 uA at ff_hot (`signoff sim signoff/serldo.toml reg --corner ss_cold,ff_hot --at iload=1e-6`). The DC loop gain at ff_hot and 1 uA (55.5 dB) is under the 60 dB that the plan budgeted, because the lvt mirror and its cascode share only 0.37 V above GATE there. The error budget below shows that the finite gain costs 0.41 mV at the output at that corner.
+
+## Error budget
+
+The budget is the model's, at each corner (R1). The output follows VOUT = (VREF - Vos) / beta, where Vos is the amplifier's input-referred offset and beta the divider's ratio, so every input-referred term reaches the output multiplied by 1/beta (about 2) (Operational amplifier: model for dc offset, the output offset k Vos of a circuit with an offset source). Systematic terms are signed output errors without mismatch and add linearly. Random terms are output sigmas and add in root-sum-square, as uncorrelated sources do.
+
+| Term (mV at VOUT) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Divider ratio, beta against 0.5 | -0.046 | +0.122 | -0.002 |
+| Amplifier offset at 1 uA | -0.045 | -0.031 | -0.211 |
+| Finite loop gain, 1 uA to 100 uA | -0.055 | -0.047 | -0.407 |
+| Load, 100 uA to 500 uA | -0.024 | -0.029 | -0.096 |
+| Line, 1.6 V to 1.95 V at 100 uA | -0.003 | -0.001 | -0.034 |
+| Systematic total, sum of magnitudes | 0.172 | 0.230 | 0.750 |
+| Amplifier offset, random (sigma of Vos times 1/beta) | 3.958 | 4.085 | 3.809 |
+| Divider mismatch, random | 0.907 | 0.900 | 0.897 |
+| Output sigma, root-sum-square | 4.060 | 4.183 | 3.913 |
+| Output sigma of `mc` (40 seeds) | 3.808 | 3.921 | 3.683 |
+| Agreement of model and `mc` | 6.6% | 6.7% | 6.3% |
+
+Against the specification's limits, the systematic total uses at most 0.75 mV of the 25 mV window, and three output sigmas come to 12.6 mV at most by the model (11.8 mV by `mc`) against 20 mV.
+
+The amplifier's offset is measured by the open-loop ramp (Procedure for offset simulation of a fully differential opamp, Method 1: Open loop method). VOUT is held at 1.20 V by a source with the 100 uA load resistor on it, INP and FB are driven through 1 kOhm each by a differential ramp, and Vos is where the current of the holding source passes through zero. Each sample ramps up and then down at m = 1 mV/ms and averages the two crossings. Then sigma(Vos) = m sigma(t). The divider's tap is read first in the same sample, with FB undriven. A coarse ramp of ±100 mV at 100 mV/ms finds the crossings, and each slower ramp spans the crossings of the one before it. The amplifier lags its input by about 1.2 mV at 1 mV/ms, and the lag differs slightly between the rising and the falling ramp, because GATE leaves a different rail on each. The systematic terms therefore come from ramps without mismatch at 1 mV/ms and 0.25 mV/ms, extrapolated to zero slope as V(0) = 2 V(m/4) - V(m). They then match `reg` within 0.5 mV at every corner and load that both run.
+
+The model uses the seeds (1 to 40) of `mc` and draws the same devices in the same order, which `tests/test_model_decks.py` holds against `mc`'s decks. Seed by seed, the model's output (VREF - Vos) / beta, less the lag that the 1 mV/ms ramp leaves, follows each `mc` sample with a correlation of 0.9999 at each corner, and the differences have an rms of 0.04 mV to 0.06 mV (`make model-compare` on R1). The model's output sigma is 6% to 7% above `mc`'s because the root-sum-square treats the amplifier and divider terms as uncorrelated, while over these 40 seeds their sample correlation is -0.25 to -0.27. Their direct sum spreads by 3.83 mV, 3.94 mV and 3.68 mV.
+
+As a second view, sigma(Vos) is compared with the closed-loop spread of `mc` with the divider term removed in quadrature and multiplied by 0.5:
+
+| mV | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sigma(Vos), ramp | 1.979 | 2.042 | 1.904 |
+| 0.5 sqrt(sigma(mc)^2 - divider^2) | 1.849 | 1.908 | 1.786 |
+
+## Output noise
+
+The output noise is an estimate from `.noise` on the regulating operating point, with the reference's and the load's own noise left out (R3). The kit's res_high_po was checked once in `.noise` and gives exactly sqrt(4kTR) of thermal noise, with no flicker noise.
+
+| Corner | Load | Density at 1 kHz (nV/rtHz) | Density at 10 kHz (nV/rtHz) | 10 Hz to 100 kHz (uV rms) |
+|---|---|---|---|---|
+| tt | 1 uA | 818 | 751 | 141 |
+| tt | 500 uA | 816 | 633 | 148 |
+| ss_cold | 1 uA | 755 | 664 | 124 |
+| ss_cold | 500 uA | 753 | 562 | 132 |
+| ff_hot | 1 uA | 879 | 824 | 159 |
+| ff_hot | 500 uA | 879 | 706 | 167 |
+
+The amplifier runs at tens of nA a branch, so its thermal noise dominates above 1 kHz, and flicker noise dominates below it. The divider adds about 100 nV/rtHz. At 500 uA the noise extends past 100 kHz toward 1 MHz, so a wider band gives more.
+
+## Behaviour that no row binds
+
+- **Inrush at start-up.** When the output hold releases on the 10 us ramp, GATE falls from VIN within about 1 us and VOUT steps to 0.25 V to 0.41 V in about 0.4 us. The supply's peak current is then 2.25 mA at tt, 1.50 mA at ss_cold and 1.89 mA at ff_hot (R4, 10 ns time step), against the 500 uA load. The rest of the start-up is a soft ramp with no overshoot.
+- **Recovery from a supply dip.** A dip of VIN to 1.0 V for 50 us, recovered in 1 us, overshoots to 1.386 V at tt, 1.325 V at ss_cold and 1.406 V at ff_hot at 1 uA, and to 1.294 V at most at 500 uA (R4). At 1 uA the output is back within 2% of 1.20 V 55 us to 85 us after the supply returns. The overshoot is above the 1.32 V that start-up must respect. In dropout the loop drives GATE to its floor, and when VIN returns the pass device stays hard on until the loop catches up. A recovery at the start-up ramp's rate (0.16 V/us) peaked at 1.320 V at tt on the schematic, before the core was drawn (`doc/attempts/brownout.md`).
+
+## Plots
+
+All plots come from `make datasheet` (R3 and the `mc` and `model` runs at tt that it makes), drawn by `tools/datasheet_plots.py`. The layout is drawn by `make layout-png`.
+
+![Start-up](img/startup.png)
+
+![Load step](img/load_step.png)
+
+![Loop gain](img/loop_gain.png)
+
+![Supply rejection](img/psrr.png)
+
+![Mismatch](img/mismatch.png)
+
+![Output noise](img/noise.png)
+
+![serldo_core layout](img/serldo_core.png)
