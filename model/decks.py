@@ -9,7 +9,6 @@ DRIVE_OHMS = 1e3
 UNDRIVEN_OHMS = 1e12
 SUPPLY_RISE_S = 10e-6
 SETTLE_S = 100e-6
-CELLS = ("serldo_bias", "serldo_core", "serldo_pass")
 
 MISMATCH_LINE = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+(.*)$", re.IGNORECASE)
 SEED_LINE = re.compile(r"^(\.option\s+seed\s*=\s*)\S+(.*)$", re.IGNORECASE)
