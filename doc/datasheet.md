@@ -63,7 +63,7 @@ Min and Max are over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resist
 | Supply rejection | 10 kHz, 500 uA | 34.5 | 35.4 | 35.4 | dB | extracted core | R1 |
 | Supply rejection | 1 kHz, 500 uA | 52.6 | 54.0 | 54.0 | dB | extracted core | R3 |
 
-Supply rejection is least near 1 MHz, 14.2 dB at ff_hot and 14.8 dB at tt and ss_cold at 500 uA (R3, 20 points a decade), and it rises again above that as the 1 nF load takes over. The ground current is held at tt by the specification. At a 1 uA load it is 3.17 uA at ss_cold and 4.58 uA at ff_hot (`signoff sim signoff/serldo.toml reg --corner ss_cold,ff_hot --at iload=1e-6`). The DC loop gain at ff_hot and 1 uA (55.5 dB) is under the 60 dB that the plan budgeted, because the lvt mirror and its cascode share only 0.37 V above GATE there. The error budget below shows that the finite gain costs 0.41 mV at the output at that corner.
+Supply rejection is least near 1 MHz, 14.2 dB at ff_hot and 14.8 dB at tt and ss_cold at 500 uA (R3, 20 points a decade), and it rises again above that. The ground current is held at tt by the specification. At a 1 uA load it is 3.17 uA at ss_cold and 4.58 uA at ff_hot (`signoff sim signoff/serldo.toml reg --corner ss_cold,ff_hot --at iload=1e-6`). The DC loop gain at ff_hot and 1 uA (55.5 dB) is under the 60 dB of the design budget, because the lvt mirror and its cascode share only 0.37 V above GATE there. The error budget below shows that the finite gain costs 0.41 mV at the output at that corner.
 
 ## Error budget
 
