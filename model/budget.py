@@ -48,6 +48,19 @@ class Sample:
     residual_v: float = 0.0
 
 
+def read_figures(text, source):
+    """Every 'name = number' line of a log."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{source}: unreadable figure {line.strip()!r}") from None
+    return figures
+
+
 def run_ngspice(folder, name, deck):
     """Run one deck in its own folder and return its figures."""
     path = folder / f"{name}.sp"
@@ -63,14 +76,7 @@ def run_ngspice(folder, name, deck):
     for line in text.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise ModelError(f"{path}: {line.strip()}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{path}: unreadable figure {line.strip()!r}") from None
+    figures = read_figures(text, path)
     for key in ("tap_ratio", "ib_na", "ramp_written"):
         if key not in figures:
             raise ModelError(f"{path}: printed no {key}")

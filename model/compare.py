@@ -9,11 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import crossing
+from model import budget, crossing
 
 SEEDS = range(1, 41)
 VOUT_LINE = re.compile(r"^vout_mv = (\S+)$")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class CompareError(Exception):
@@ -55,11 +54,7 @@ def model_outputs(model_dir, corner):
                 raise CompareError(f"{table}: unreadable row {row}") from None
     if sorted(rows) != list(SEEDS):
         raise CompareError(f"{table}: seeds {sorted(rows)}, expected 1 to 40")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = budget.read_figures(log.read_text(), log)
     for key in ("sigma_out_mv", "sigma_vos_mv", "divider_random_mv"):
         if key not in figures:
             raise CompareError(f"{log}: no {key}")
@@ -71,6 +66,8 @@ def compare(mc, rows, figures):
     measured = np.array([mc[seed] for seed in seeds])
     predicted = np.array([rows[seed]["vout_mv"] for seed in seeds])
     sigma_mc = crossing.spread(measured)
+
+    # refuse a model whose seeds all predict the same output
     crossing.spread(predicted)
     correlation = float(np.corrcoef(measured, predicted)[0, 1])
     divider = figures["divider_random_mv"]
@@ -105,6 +102,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (CompareError, crossing.RampError) as error:
+    except (CompareError, budget.ModelError, crossing.RampError) as error:
         print(f"compare: failed: {error}")
         sys.exit(1)
