@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid gds test signoff check review crossings layout-png datasheet model-compare clean
+.PHONY: all gmid gds lef test signoff check review crossings layout-png datasheet model-compare clean
 
 all: gmid gds
 
@@ -13,13 +13,21 @@ all: gmid gds
 gmid:
 	python3 tools/gmid.py --out build/gmid
 
-# drawn core
+# drawn leaves, then the macro that places them, with its LEF view
 gds:
 	python3 layout/serldo_core.py --out build/gds/serldo_core.gds
+	python3 layout/serldo_bias.py --out build/gds/serldo_bias.gds
+	python3 layout/serldo_pass.py --out build/gds/serldo_pass.gds
+	python3 layout/serldo.py --out build/gds/serldo.gds --lef build/lef/serldo.lef
 
-# picture of the drawn core for the README, with KLayout's module
+# refresh the committed LEF view after the macro changes
+lef: gds
+	cp build/lef/serldo.lef lef/serldo.lef
+
+# pictures of the drawn core and macro for the README, with KLayout's module
 layout-png: gds
 	$${PYTHON_EXE:-python3} layout/render.py build/gds/serldo_core.gds doc/img/serldo_core.png --width 600
+	$${PYTHON_EXE:-python3} layout/render.py build/gds/serldo.gds doc/img/serldo.png --width 800
 
 # unit tests of the project's own scripts
 test:

@@ -56,14 +56,4 @@ XMS5 running start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 XMC1 VIN start VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2 VSS running VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-Cw_nbias nbias VSS 3f
-Cw_pbias pbias VSS 3f
-Cw_rtop rtop VSS 2f
-Cw_r1 r1 VSS 1f
-Cw_r2 r2 VSS 1f
-Cw_r3 r3 VSS 1f
-Cw_limit limit VSS 1f
-Cw_start start VSS 1f
-Cw_running running VSS 1f
 .ends serldo_bias

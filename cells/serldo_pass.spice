@@ -21,9 +21,4 @@ XCC4 CC VOUT sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 XRSN GATE snub VIN sky130_fd_pr__res_high_po w=0.69 l=420
 XCSN snub VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* estimated wire loads
-Cw_gate GATE VIN 10f
-Cw_cc CC VOUT 5f
-Cw_snub snub VIN 2f
-
 .ends serldo_pass

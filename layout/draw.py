@@ -28,7 +28,11 @@ NWELL_TAP = 180
 STUB = 300             # met2 stub width, takes a via2 with 50 either side
 TRACK = 400            # met3 track and met4 trunk width
 PITCH = 800
-MIM_CUT_INSET = 260  # via3 inside the capm: the kit's 0.2 um contact surround and via3's own 0.06 um
+MIM_CUT_INSET = 260    # via3 inside the capm: the kit's 0.2 um contact surround and via3's own 0.06 um
+SPINE_SPACE = 330      # diffusion to the poly spine that joins parallel gates
+SPINE = 370            # spine width, takes a licon with 100 either side
+CUT = {"via": (150, 320), "via2": (200, 400), "via3": (200, 400)}
+CUT_INSET = 100        # metal beyond a via array on every side, above every via's directional enclosure
 
 
 class Drawing:
@@ -396,3 +400,186 @@ def write_gds(cells, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
     print(f"{cells[0].name}: wrote {out}")
+
+
+def finger_column(d, x0, y0, width, length, count, kind="p"):
+    """Parallel fingers of one device: a diffusion strip with a contact row between every two gates.
+
+    A poly spine at each end joins the gates, with licon, li and met1 along it.
+    Returns the met1 of the contact rows from the bottom up and of the left and right spines.
+    """
+    x1 = x0 + width
+    height = (count + 1) * CONTACT_ROW + count * length
+    d.rect("diff", x0, y0, x1, y0 + height)
+    rows = [d.diff_contacts(x0, x1, y0 + number * (CONTACT_ROW + length)) for number in range(count + 1)]
+
+    # draw the gates and the spines that join them
+    gate_y0 = y0 + CONTACT_ROW
+    gate_y1 = y0 + height - CONTACT_ROW
+    left = x0 - SPINE_SPACE - SPINE
+    right = x1 + SPINE_SPACE
+    for number in range(count):
+        y = gate_y0 + number * (CONTACT_ROW + length)
+        d.rect("poly", left, y, right + SPINE, y + length)
+    spines = []
+    for edge in (left, right):
+        d.rect("poly", edge, gate_y0, edge + SPINE, gate_y1)
+        ya, yb = d.cuts("licon", 170, 340, gate_y0 + 80, gate_y1 - 80, edge + 100, vertical=True)
+        d.rect("npc", edge, ya - 100, edge + SPINE, yb + 100)
+        d.rect("li", edge + 20, ya, edge + SPINE - 20, yb)
+        ma, mb = d.cuts("mcon", 170, 360, ya, yb, edge + 100, vertical=True)
+        spines.append(d.rect("met1", edge + 40, ma - 30, edge + SPINE - 40, mb + 30))
+
+    # cover the diffusion with its implant
+    implant = "psdm" if kind == "p" else "nsdm"
+    d.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + height + IMPLANT)
+    return rows, spines
+
+
+def via_grid(d, layer, x0, y0, x1, y1):
+    """As many cuts of a via layer as fit in the box, CUT_INSET inside its edges."""
+    size, pitch = CUT[layer]
+    count = max(1, (y1 - y0 - 2 * CUT_INSET - size) // pitch + 1)
+    start = (y0 + y1) // 2 - ((count - 1) * pitch + size) // 2
+    start -= start % 5
+    for number in range(count):
+        d.cuts(layer, size, pitch, x0 + CUT_INSET, x1 - CUT_INSET, start + number * pitch)
+
+
+def strap(d, rows, x0, x1, reach=None):
+    """Met2 strap over contact rows of one net, with via1 along each row.
+
+    reach, a y, stretches the strap to a ring or strip above or below the rows.
+    """
+    for row in rows:
+        centre = (row[1] + row[3]) // 2
+        d.cuts("via", 150, 320, x0 + 85, x1 - 85, centre - 75)
+    ys = [row[1] for row in rows] + [row[3] for row in rows] + ([] if reach is None else [reach])
+    return d.rect("met2", x0, min(ys), x1, max(ys))
+
+
+def resistor_chain(d, x0, y0, count, body, pitch=1500):
+    """Resistor units side by side, in series by met1 links at alternate ends.
+
+    The chain starts at the top of the first unit. Returns the met1 pads of its two ends.
+    """
+    pads = [draw_resistor(d, x0 + number * pitch, y0, body) for number in range(count)]
+    for number in range(count - 1):
+        end = number % 2
+        a, b = pads[number][end], pads[number + 1][end]
+        d.rect("met1", a[0], a[1] + 400, b[2], a[3] - 400)
+    return pads[0][1], pads[-1][1 - count % 2]
+
+
+def draw_narrow_resistor(d, x0, y0, length):
+    """res_high_po unit, w = 0.35 um, body length `length`, bottom-left of the poly at (x0, y0).
+
+    The body is the polyres span; Magic's xhrpoly is 0.16 um shorter and it adds the 0.16 um back,
+    so the extracted l equals `length`. Returns the met1 pads of the bottom and top heads.
+    """
+    width = 350
+    head = 2080
+    top = y0 + 2 * head + length
+    d.rect("poly", x0, y0, x0 + width, top)
+    d.rect("polyres", x0, y0 + head, x0 + width, y0 + head + length)
+    pads = []
+    for hy in (y0, top - head):
+        # 0.19 um by 2.0 um poly contact, li exactly 0.35 um wide over it
+        ly0 = hy + 80 if hy == y0 else hy
+        d.rect("licon", x0 + 80, ly0, x0 + 270, ly0 + 2000)
+        d.rect("li", x0, hy, x0 + width, hy + head)
+        d.cuts("mcon", 170, 360, hy + 70, hy + head - 70, x0 + 90, vertical=True)
+        pads.append(d.rect("met1", x0 + 50, hy + 25, x0 + width - 50, hy + head - 25))
+    return pads
+
+
+def ring_beside(d, x0, y0, x1, y1, kind):
+    """Tap ring whose left side is the right side of a ring already drawn, inner edge (x0, y0, x1, y1).
+
+    The top and bottom strips start at x0 and carry their met1 onto the neighbour's, so that no
+    cuts of the two rings overlap.
+    """
+    d.tap_strip(x0, y0 - TAP, x1 + TAP, y0, kind, reach=(300, 0))
+    d.tap_strip(x0, y1, x1 + TAP, y1 + TAP, kind, reach=(300, 0))
+    d.tap_strip(x1, y0, x1 + TAP, y1, kind)
+    for cy in (y0 - TAP, y1):
+        d.rect("met1", x1, cy, x1 + TAP, cy + TAP)
+    return (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
+
+
+def ring_tap(d, wiring, channel, net, x):
+    """Brings a track down onto the met1 of a tap ring or strip at x."""
+    y = wiring.track_y(channel, net)
+    d.via1(x, y)
+    d.via2(x, y)
+    wiring.extend(channel, net, x)
+
+
+def joint(d, low, high, x0, x1):
+    """Joins two met1 pins at different heights by a met1 bar between x0 and x1."""
+    d.rect("met1", min(low[0], x0), low[1], max(low[2], x1), low[3])
+    d.rect("met1", x0, min(low[1], high[1]), x1, max(low[3], high[3]))
+    d.rect("met1", min(high[0], x0), high[1], max(high[2], x1), high[3])
+
+
+# macro assembly
+LAYER_NAMES = {LAYER[name]: name for name in LAYER}
+LAYER_NAMES[(72, 20)] = "met5"
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
+
+
+def port_boxes(cell, net):
+    """Boxes in nm of the metal shapes that carry a label `net` at the cell's top level."""
+    boxes = []
+    for label in cell.labels:
+        if label.text != net:
+            continue
+        layer = next(name for name, pair in LABEL.items() if pair == (label.layer, label.texttype))
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) != LAYER[layer]:
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1:
+                boxes.append((layer, round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    assert boxes, f"{cell.name} has no shape under its label {net}"
+    return boxes
+
+
+def layer_extents(cell):
+    """Bounding box in nm of each routing layer's shapes in a cell, references included."""
+    extents = {}
+    for polygon in cell.get_polygons(include_paths=True):
+        name = LAYER_NAMES.get((polygon.layer, polygon.datatype))
+        if name not in LEF_LAYERS:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        box = (round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
+        old = extents.get(name, box)
+        extents[name] = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
+    return extents
+
+
+def write_lef(name, size, pins, obstructions, out):
+    """LEF view of a block: its size, pins as (net, use, layer, box) and obstructions as (layer, box), in nm."""
+    def rect(box):
+        return "RECT " + " ".join(f"{value / 1000:.3f}" for value in box) + " ;"
+
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}",
+             "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {size[0] / 1000:.3f} BY {size[1] / 1000:.3f} ;"]
+    for net in dict.fromkeys(pin[0] for pin in pins):
+        use = next(pin[1] for pin in pins if pin[0] == net)
+        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
+        for _, _, layer, box in (pin for pin in pins if pin[0] == net):
+            lines += [f"      LAYER {LEF_LAYERS[layer]} ;", f"        {rect(box)}"]
+        lines += ["    END", f"  END {net}"]
+    lines += ["  OBS"]
+    for layer in LEF_LAYERS:
+        boxes = [box for obstruction_layer, box in obstructions if obstruction_layer == layer]
+        if boxes:
+            lines += [f"    LAYER {LEF_LAYERS[layer]} ;"] + [f"      {rect(box)}" for box in boxes]
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"{name}: wrote {out}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""serldo_core layout picture"""
+"""Layout picture"""
 
 import argparse
 import os
