@@ -134,3 +134,89 @@ Review before drawing
      - ``startup`` with a 10 ns step (``make review``), 10 us ramp at 500 uA, extracted core: 2.25 mA at tt, 1.50 mA at ss_cold and 1.89 mA at ff_hot, and 0.52 mA on the 1 ms ramp. On the schematic, before the core was drawn, the same runs gave 4.49 mA, 4.44 mA and 2.92 mA. The extracted capacitances soften the kick, and VOUT then settles later at ss_cold (77.7 us against 71.0 us).
 
 The drawn core was checked against the same rows. ``signoff run signoff/core.toml`` passes Magic's and KLayout's DRC and the LVS (60 devices and 8 ports), and its row core_gain (amplifier gain from FB to GATE) is 63.9 dB at ff_hot and 75.5 dB at tt against 60 dB. The phase margin at ff_hot and 1 uA is 55.2 deg with the extracted core against 55.6 deg on the schematic, and 55.2 deg is the lowest over the three corners and four loads. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT and 153 fF to the tail, of which 122 fF is the pair's well to the substrate. ``make crossings`` on the drawn core met every row at the six crossings: VOUT 1.1992 V to 1.2003 V, phase margin 54.8 deg or more, start-up within 71.1 us, a slow-ramp peak of 1.246 V at most, a line-step peak of 1.228 V at most and an undershoot of 44.9 mV at most.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Once the specification was met on the drawn core, the plan gained the whole drawn macro, a divider trim, a power-good monitor and a bound on the output's overshoot after a supply dip. That plan was read against the circuit, benches, model, configurations and faults as they stood, by hand calculation from the kit's model cards and the project's own records, with no simulation. The plan was changed as the table says. Each row names the part of the plan that closes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix in the plan, and its state
+     - Test or run, and what it printed
+   * - The overshoot bound could not be met as first planned. A dip of VIN to 1.0 V that returns in 1 us drives VOUT from 1.05 V to 1.30 V in 0.35 us at tt, which leaves about 0.1 us between 1.25 V and 1.32 V. A comparator on 0.1 uA to 0.2 uA needs 0.25 us or more before it can drive a pull-down, no divider tap lies between 1.200 V and 1.371 V, and a clamp on GATE's floor would take the 1.07 V of VSG that 500 uA needs at ss_cold.
+     - critical
+     - The bound comes from a mechanism with no static current that the rise itself drives (a transient pull-up of GATE fed by Cc's displacement current at CC, about 6 uA at 0.7 V/us, or the output hold re-armed in dropout), for at most 0.1 uA more ground current. The power-good comparator no longer carries it. Open, closed by the overshoot bound.
+     - ``brownout`` at the three corners, 1 uA and 500 uA, dips to 1.0 V and 1.3 V, peak at most 1.32 V, with ``loop``, ``step``, ``line`` and ``startup`` run again. Not built yet; ``brownout_recovery`` stays in ``signoff/pending``.
+   * - Power-good is blind on a slow ramp. A PMOS lvt pair at a 0.6 V input needs its sources near 1.3 V plus 0.15 V for the tail at ss_cold, so VIN of 1.45 V or more, while in dropout on the 1 ms ramp VOUT passes 1.067 V at VIN near 1.07 V. PG would rise about 240 us late, and its state in a dip to 1.0 V is undefined.
+     - major
+     - An nfet_01v8_lvt pair on an NMOS tail mirrored from IB, PG pulled low until the comparator's own tail current flows, and the VIN range over which PG is valid stated in the datasheet. Open, closed by the power-good monitor.
+     - A ``pg`` bench at the three corners and the crossings, on the 10 us and 1 ms ramps: PG's highest value before VOUT reaches 1.04 V, its delay after the rising threshold, and PG low within 5 us in a dip to 1.0 V. Not built yet.
+   * - The new parts do not fit the configurations, tests and faults as they stood. A comparator inside ``serldo`` that no configuration lists leaves every deck with an undefined subcircuit. An instance placed ahead of the core shifts every mismatch draw, so the model and ``mc`` decorrelate and the device-order test fails. The trim removes the strap line that ``fault_divider_tap`` patches. A fault that patches only the schematic of a drawn cell catches nothing, and every deck changes its port count.
+     - major
+     - New leaves are drawn, with their own configurations, and listed in ``signoff/serldo.toml``. New instances go last in ``serldo`` and in the model's ramp deck. Every deck changes in the landing that changes a port. A layout patch is remade with the script that it patches, and every fault on a drawn cell patches its layout too. Closed for the pass and bias faults by the drawn leaves, open for the trim and the power-good monitor.
+     - ``signoff run signoff/serldo.toml`` with all three leaves drawn: ``dead_bias_start`` (XMS3's drain on nbias in the schematic and the layout script, with ``make gds``) caught by bias_start, 5 of 6 runs with no start time. ``fault_cc_to_gate`` (the Cc units' top plate on GATE in both) caught by pm, 34.3 deg at ff_hot and 1 uA. ``fault_pair_min_area`` and ``fault_divider_tap`` were remade against the scripts after the primitives moved to ``layout/draw.py``, and are still caught (7.61 mV by model_sigma_tt, and by the core's LVS). The device-order fixtures were remade from the new decks and came out unchanged, because the extracted leaves enter through the cells file that both decks include.
+   * - The trim's range and unit size. Five pins with all low as the middle code give codes -16 to +15, so +15 mV at 1 mV a step, short of plus and minus 16 mV. A 1 mV step is about 250 Ohm of the 600 kOhm string, less than the contact head of a 0.69 um res_high_po unit (about 400 Ohm), so the smallest step drawn that way is about 3 mV.
+     - minor
+     - Steps of at most 1.1 mV over at least -16 mV to +16 mV, and the trim string drawn in 5.73 um wide units. Open, closed by the divider trim.
+     - The ``trim`` bench prints the code span and the step at each corner, and the core's LVS compares the drawn units. Not built yet.
+   * - The power-good sense fault can slip through. With SENSE and REF exchanged, PG rises as VOUT falls past about 1.05 V, inside the threshold window, if the bench sweeps VOUT down first.
+     - minor
+     - The rising threshold is measured on a rising sweep only, and a row requires PG low at VOUT = 1.0 V and high at 1.2 V. Open, closed by the power-good monitor.
+     - The fault ``fault_pg_sense`` reported caught. Not built yet.
+
+Checked and found to hold in that reading: the ground current with the monitor (4.16 uA at most against 6 uA), the macro's area (about 25,000 um2 before assembly, under 0.06 mm2), the trim switches' resistance (about 13 kOhm a level at ss_cold, a pole near 1 MHz on FB, under 2 deg at ff_hot), GATE wiring of 150 fF beside the snubber's 2 pF (1 deg to 2 deg), the trim bit-order fault (about half the seeds move by 17 mV, trimmed sigma near 10 mV), a PG edge's kick on VOUT through VREF (a few fC, well under 2 mV) and PG's timing in regulation (under 1 us). Not estimated: the drift between trim and use, which the ``trim`` bench must show.
+
+The drawn leaves and the macro
+------------------------------
+
+The bias and pass cells were then drawn, each with its own configuration, and the macro was assembled from the three leaves. Every row of the regulator now simulates each leaf from its own extraction by Magic (C only), and the bias and pass schematics lost their estimated wire loads. The drawing primitives moved from the core's script to ``layout/draw.py``, and the core's GDS came out with the same polygons and labels as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Extracted core, schematic bias and pass
+     - Three extracted leaves
+     - Budget
+   * - serldo_core alone: area, wiring, core_gain at ff_hot (``signoff run signoff/core.toml``)
+     - 11,382 um2, 676.4 fF, 63.94 dB
+     - 11,382 um2, 676.4 fF, 63.94 dB
+     - unchanged
+   * - Phase margin at ff_hot and 1 uA, lowest over both breaks
+     - 55.2 deg
+     - PM_NEW
+     - within 3 deg
+   * - Start-up settling within 2% at ss_cold, 10 us ramp, 500 uA
+     - 77.7 us
+     - SETTLE_NEW
+     - 100 us
+   * - Ground current at tt and 1 uA
+     - 3.764 uA
+     - IGND_NEW
+     - 6 uA
+   * - ``mc`` output sigma, tt, ss_cold, ff_hot
+     - 3.81, 3.92, 3.68 mV
+     - MC_NEW
+     - 6.666 mV
+   * - Model output sigma, tt, ss_cold, ff_hot
+     - 4.06, 4.18, 3.91 mV
+     - MODEL_NEW
+     - 6.666 mV
+   * - Model against ``mc``
+     - 6.6%, 6.7%, 6.3%
+     - AGREE_NEW
+     - 25%
+
+The ``mc`` draw changed with the extraction, because the leaves now bring their devices in Magic's order, and the bias mirror as 2/8 halves, so the 40 seeds draw other values. The model follows, since it ramps the same extracted leaves with the same seeds.
+
+The pass cell's extraction adds 13.7 fF to GATE, against a budget of 150 fF. It adds 390 fF to CC, of which 381 fF is Magic's count of the MIM's met4 top plate against its met3 bottom plate, through a capm that shields them in silicon. The simulated Cc is therefore about 4.4% above its drawn 8.7 pF, which raises the phase margin a little. The snubber's capacitor gains 90 fF the same way. The pass cell has no VSS port, and its substrate capacitance goes to ground through signoff's ``untied_substrate`` node. Its own row, the V(GATE) that carries 500 uA at VIN 1.6 V and VOUT 1.2 V at ss_cold, is 0.528 V on the extraction against 0.529 V on the schematic and the amplifier's floor of 0.35 V.
+
+The bias cell's start-up latch still powers up in its start state with its extracted MOS capacitors. ``signoff sim signoff/bias.toml bias --corner tt,ss_cold,ff_hot --at tramp=1e-5,1e-3`` gave a start time of 0 us in every run, with IB reaching 90% at VIN of 0.795 V, 0.966 V and 0.668 V on the 10 us ramp (0.746 V, 0.901 V and 0.642 V on the schematic) and 0.971 V, 0.966 V and 0.948 V on the 1 ms ramp. The first drawing delayed IB to 1.10 V at ss_cold, because its met4 trunks coupled ``start`` and ``running`` to the mirror lines, and the trunks were spread apart to mend it (``doc/failures/bias-layout-latch-coupling.md``).
+
+The macro passes Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports) against ``cells/serldo.spice``, and the LEF check, and is 201 um by 138 um (27,766 um2, against 60,000 um2). Its own row, VOUT on the flat extraction of the whole macro at 100 uA, is MACRO_NEW.

@@ -29,6 +29,7 @@ STUB = 300             # met2 stub width, takes a via2 with 50 either side
 TRACK = 400            # met3 track and met4 trunk width
 PITCH = 800
 MIM_CUT_INSET = 260    # via3 inside the capm: the kit's 0.2 um contact surround and via3's own 0.06 um
+MIM_STRIP_PITCH = 16000  # met4 strips over a MIM's capm, three on a 33 um unit
 SPINE_SPACE = 330      # diffusion to the poly spine that joins parallel gates
 SPINE = 370            # spine width, takes a licon with 100 either side
 CUT = {"via": (150, 320), "via2": (200, 400), "via3": (200, 400)}
@@ -84,14 +85,26 @@ class Drawing:
     def mim(self, x0, y0, width, length):
         """cap_mim_m3_1 unit with the capm's lower-left corner at (x0, y0).
 
-        The met3 bottom plate surrounds the capm by 0.2 um, as the kit's generator draws it,
-        and a full via3 array joins the capm to a met4 top plate. Returns the met4 box.
+        The met3 bottom plate surrounds the capm by 0.2 um, as the kit's generator draws it. The
+        top plate is reached by a met4 frame inside the capm with strips across it, each strip over
+        one row of via3. Returns the frame's box.
         """
         self.rect("met3", x0 - 200, y0 - 200, x0 + width + 200, y0 + length + 200)
         self.rect("capm", x0, y0, x0 + width, y0 + length)
-        for along in range(y0 + MIM_CUT_INSET, y0 + length - MIM_CUT_INSET - 200 + 1, 400):
-            self.cuts("via3", 200, 400, x0 + MIM_CUT_INSET - 5, x0 + width - MIM_CUT_INSET + 5, along)
-        return self.rect("met4", x0 + 195, y0 + 195, x0 + width - 195, y0 + length - 195)
+
+        # Keep the met4 over the capm sparse. Magic counts met4 against the met3 plate through
+        # the capm, which shields them in silicon, so a full met4 plate adds a false 0.35 fF/um2.
+        frame = (x0 + 195, y0 + 195, x0 + width - 195, y0 + length - 195)
+        low, high = frame[1] + 200, frame[3] - 200
+        count = (high - low) // MIM_STRIP_PITCH + 1
+        for number in range(count):
+            centre = low + (high - low) * number // max(1, count - 1)
+            centre -= centre % 5
+            self.cuts("via3", 200, 400, x0 + MIM_CUT_INSET - 5, x0 + width - MIM_CUT_INSET + 5, centre - 100)
+            self.rect("met4", frame[0], centre - 200, frame[2], centre + 200)
+        for x in (frame[0], frame[2] - 400):
+            self.rect("met4", x, frame[1], x + 400, frame[3])
+        return frame
 
     # strips of contacts
     def diff_contacts(self, x0, x1, y0):

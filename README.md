@@ -67,7 +67,7 @@ Run the sign-off of the regulator (the main job):
 make signoff
 ```
 
-Run the tests, which build the gm/ID tables and the drawn core's GDS, run the unit tests and the sign-off of every configuration, and print the open items:
+Run the tests, which build the gm/ID tables, the GDS of every drawn cell and the macro's LEF view, run the unit tests and the sign-off of every configuration, and print the open items:
 
 ```
 make check
@@ -81,18 +81,35 @@ Each block is one hand-written ngspice subcircuit under `cells/`, with the reaso
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `serldo_bias` | VIN VSS IB | Weak-inversion beta multiplier on res_high_po with lvt PMOS mirrors and a start-up latch. IB sources 158 nA at tt. |
+| `serldo_bias` | VIN VSS IB | Weak-inversion beta multiplier on res_high_po with lvt PMOS mirrors and a start-up latch. IB sources 158 nA at tt. Drawn. |
 | `serldo_ea` | VIN VSS INP INN OUT CC IB | Folded cascode with a pfet_01v8_lvt pair, stacked NMOS sinks, NMOS cascodes and a PMOS cascode mirror. CC is the source of the output-side cascode. OUT is held at VIN until the amplifier's own bias flows. |
-| `serldo_pass` | VIN GATE VOUT CC | pfet_01v8 pass device (W = 160 um, L = 0.18 um), Cc (8.7 pF, cap_mim_m3_1) from VOUT to CC, and a 200 kOhm res_high_po with 2 pF of cap_mim_m3_1 in series from GATE to VIN. |
+| `serldo_pass` | VIN GATE VOUT CC | pfet_01v8 pass device (W = 160 um, L = 0.18 um), Cc (8.7 pF, cap_mim_m3_1) from VOUT to CC, and a 200 kOhm res_high_po with 2 pF of cap_mim_m3_1 in series from GATE to VIN. Drawn. |
 | `serldo_div` | VTOP FB VSS | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end. |
-| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB | Amplifier and divider, with INN on FB. Drawn, see below. |
-| `serldo` | VIN VSS VREF VOUT | Bias, core and pass device, with VTOP on VOUT. |
+| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB | Amplifier and divider, with INN on FB. Drawn. |
+| `serldo` | VIN VSS VREF VOUT | Bias, core and pass device, with VTOP on VOUT. Drawn as a macro of the three leaves. |
 
-The core's schematics carry no wire loads, because the core is simulated from its extraction. The devices were sized from the gm/ID tables that `make gmid` writes to `build/gmid/` (nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, L from 0.15 um to 20 um).
+No schematic carries wire loads, because every leaf is simulated from its extraction. The devices were sized from the gm/ID tables that `make gmid` writes to `build/gmid/` (nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, L from 0.15 um to 20 um).
 
 ## Layout
 
-The core is drawn by `layout/serldo_core.py`, which `make gds` runs to write `build/gds/serldo_core.gds`. The script has one function that draws a MOS column (one device, or a series stack) to the kit's rules and one that draws a resistor unit, a placement table of rows, and a table of wires. Every pin reaches its net by a met2 stub to a met3 track in the channel beside its row, and the tracks of one net meet on a met4 trunk. The cell is 101 um by 113 um (11,400 um2).
+Every leaf is drawn by its own gdstk script under `layout/`, and `make gds` writes them to `build/gds/`. The drawing primitives are in `layout/draw.py`: the kit's rules, rectangles, labels, contacts and vias, a MOS column (one device, a series stack, or parallel fingers), resistor units of 0.69 um and 0.35 um, a MIM unit, tap rings, and the met2 stubs, met3 tracks and met4 trunks that wire a block. Each block's script holds only its placement table and its wires. Every pin of a device reaches its net by a met2 stub to a met3 track in the channel beside its row, and the tracks of one net meet on a met4 trunk.
+
+| Cell | Size | Configuration | Arrangement |
+|---|---|---|---|
+| `serldo_core` | 101 um by 113 um (11,382 um2) | `signoff/core.toml` | see below |
+| `serldo_bias` | 24.5 um by 126.5 um (3,101 um2) | `signoff/bias.toml` | Four 0.35 um by 120 um legs side by side with a dummy at each side, in a p-tap ring. XM1 in the middle of a three-by-three grid of its eight XM2 units, with dummies at the row ends, so that both centroids coincide. The eight start-up copies in rows of their own with dummies. The lvt mirror as 2/8 halves, XM3 XM4 XM5 over XM5 XM4 XM3 with dummies, and the latch row above it, in an n-well with its ring. |
+| `serldo_pass` | 68.6 um by 103.4 um (7,093 um2) | `signoff/pass.toml` | The pass device as 16 fingers of 10/0.18 in an n-well on VIN with its ring, sources and drains strapped in 4.5 um of met2. Cc as four 33 um by 33 um MIM units on one VOUT plate. The snubber's 32 um MIM over its resistor, sixteen 0.69 um by 26.25 um units in series in an n-well at VIN. |
+| `serldo` | 201 um by 138 um (27,766 um2) | `signoff/macro.toml` | The three leaves as references, bias, core and pass from left to right, described below |
+
+![serldo macro layout](doc/img/serldo.png)
+
+The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the pin) and under a VIN rail in met3, which met2 risers join to the rings of the bias and the core and which the pass's own VIN strap runs into. The core's met4 trunks for IB, OUT and CC rise through the VIN rail to met3 rows above it. IB runs across to the bias, and OUT (GATE) and CC drop in met4 through the 4 um gap between the core and the pass to the pass's ports. VTOP is joined to VOUT at the pass device's drain strap by its own sense wire, so the divider senses VOUT where the output current leaves the pass device. The pins are at the edges: VIN along the top, VSS along the bottom under the bias and the core, VOUT along the bottom under the Cc plate, and VREF at the top, straight above the core's INP trunk.
+
+`layout/serldo.py` also writes the LEF view (`lef/serldo.lef`, CLASS BLOCK, committed and checked against the one just built by `make gds`). Its pins are VIN and VOUT (met3, USE POWER), VSS (met3, USE GROUND) and VREF (met4, USE ANALOG), and every leaf's metal on li1 to met4, and every macro wire that is not a pin, is under an obstruction. `make lef` copies a newly built view over the committed one.
+
+`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`.
+
+### The core
 
 ![serldo_core layout](doc/img/serldo_core.png)
 
@@ -103,7 +120,18 @@ The core is drawn by `layout/serldo_core.py`, which `make gds` runs to write `bu
 | PMOS cascode mirror | Common centroid A B B A of the lvt 5/20 halves, a dummy at each end |
 | Divider | Sixteen 0.69 um by 78.4 um units alternating T B B T between the legs, a dummy at each end, in a p-tap ring |
 
-`make layout-png` draws the picture with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT and 153 fF to the tail, most of it the pair's well (`signoff extract signoff/core.toml`). The extracted core is flat, so benches of the regulator probe only the core's ports, and `headroom` reaches inside the amplifier with `--schematic`.
+`make layout-png` draws both pictures with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell's schematic as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT and 153 fF to the tail, most of it the pair's well (`signoff extract signoff/core.toml`).
+
+### The leaves alone
+
+| Configuration | Row | Limit | Figure | Where |
+|---|---|---|---|---|
+| `signoff/pass.toml` | gate_headroom: V(GATE) that carries 500 uA at VIN 1.6 V and VOUT 1.2 V | at least 0.35 V (the amplifier's output floor) | 0.528 V | ss_cold |
+| `signoff/bias.toml` | bias_current_ramp: IB at the end of a 10 us supply ramp into the amplifier's input diode | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot |
+
+The extracted pass cell adds 13.7 fF to GATE (the budget is 150 fF) and 390 fF to CC. Of the latter, 381 fF is Magic's count of the MIM's met4 top plate against its met3 bottom plate through the capm, which the capm itself shields in silicon, so the simulated Cc is about 4.4% above the drawn 8.7 pF. The pass cell has no VSS port, and its substrate capacitance (222 fF, mostly the n-well) goes to ground through signoff's `untied_substrate` node. The extracted bias cell keeps the names `start` and `running`, which are also labelled in its layout, so the benches' node sets on the latch still reach it. Its wiring is 257 fF, most of it the n-well to VSS.
+
+The extracted leaves are flat, so benches of the regulator probe only the leaves' ports and the nets of `serldo` (such as `xdut.gate`), and `headroom` reaches inside the amplifier with `--schematic`.
 
 ## Error-budget model
 
