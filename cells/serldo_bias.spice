@@ -52,7 +52,8 @@ XMS5 running start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 * power-up state of the latch
 * These two MOS capacitors (about 17 fF each) lift start and hold running low
 * on a fast ramp, so that the latch powers up in its start state. Without them
-* the 10 us ramp at ss_cold delivers IB only at 1.02 V instead of 0.79 V.
+* the 10 us ramp at ss_cold delivers IB only 23 us after the ramp ends, instead
+* of at 0.90 V on the way up.
 XMC1 VIN start VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2 VSS running VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

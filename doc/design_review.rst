@@ -3,7 +3,7 @@ Design review
 
 The plan of serldo was checked by hand calculation against the kit's model cards before any design work, and again after its compensation changed. Once the first-cut circuit stood, it was read a third time, by simulation, for the parts that had departed from the plan (the damping of the inner loop, the helper device on the IB line, the hold without pull-down, the lvt mirror and the stacked NMOS units). The table keeps each failing case that held, how the design answers it, and the run that shows the answer.
 
-The figures of the plan review and the circuit review are from schematic runs of the first-cut blocks, before the core was drawn, by ``signoff run`` and ``signoff sim`` at each corner. A fourth reading hunted what would break once the core was drawn and extracted and once the error-budget model was built, and its table gives figures from runs with the drawn core, extracted by Magic (C only), and the bias and pass cells as schematics. The review runs that the tables name are repeated with ``make review``, and the corner crossings (ss and ff at the other temperature end and supply, and passives against transistors) with ``make crossings``.
+The figures of the plan review and the circuit review are from schematic runs of the first-cut blocks, before the core was drawn, by ``signoff run`` and ``signoff sim`` at each corner. A fourth reading hunted what would break once the core was drawn and extracted and once the error-budget model was built, and its table gives figures from runs with the drawn core, extracted by Magic (C only), and the bias and pass cells as schematics. The plan beyond the specification was read by hand calculation, and the figures of the drawn leaves and the macro come from runs with all three leaves drawn and extracted. The review runs that the tables name are repeated with ``make review``, and the corner crossings (ss and ff at the other temperature end and supply, and passives against transistors) with ``make crossings``.
 
 Plan review
 -----------
@@ -159,7 +159,7 @@ Once the specification was met on the drawn core, the plan gained the whole draw
    * - The new parts do not fit the configurations, tests and faults as they stood. A comparator inside ``serldo`` that no configuration lists leaves every deck with an undefined subcircuit. An instance placed ahead of the core shifts every mismatch draw, so the model and ``mc`` decorrelate and the device-order test fails. The trim removes the strap line that ``fault_divider_tap`` patches. A fault that patches only the schematic of a drawn cell catches nothing, and every deck changes its port count.
      - major
      - New leaves are drawn, with their own configurations, and listed in ``signoff/serldo.toml``. New instances go last in ``serldo`` and in the model's ramp deck. Every deck changes in the landing that changes a port. A layout patch is remade with the script that it patches, and every fault on a drawn cell patches its layout too. Closed for the pass and bias faults by the drawn leaves, open for the trim and the power-good monitor.
-     - ``signoff run signoff/serldo.toml`` with all three leaves drawn: ``dead_bias_start`` (XMS3's drain on nbias in the schematic and the layout script, with ``make gds``) caught by bias_start, 5 of 6 runs with no start time. ``fault_cc_to_gate`` (the Cc units' top plate on GATE in both) caught by pm, 34.3 deg at ff_hot and 1 uA. ``fault_pair_min_area`` and ``fault_divider_tap`` were remade against the scripts after the primitives moved to ``layout/draw.py``, and are still caught (7.61 mV by model_sigma_tt, and by the core's LVS). The device-order fixtures were remade from the new decks and came out unchanged, because the extracted leaves enter through the cells file that both decks include.
+     - ``signoff run signoff/serldo.toml`` with all three leaves drawn: ``dead_bias_start`` (XMS3's drain on nbias in the schematic and the layout script, with ``make gds``) caught by bias_start, 5 of 6 runs with no start time. ``fault_cc_to_gate`` (the Cc units' top plate on GATE in both) caught by pm, 33.7 deg at ff_hot and 1 uA. ``fault_pair_min_area`` and ``fault_divider_tap`` were remade against the scripts after the primitives moved to ``layout/draw.py``, and are still caught (7.61 mV by model_sigma_tt, and by the core's LVS). The device-order fixtures were remade from the new decks and came out unchanged, because the extracted leaves enter through the cells file that both decks include.
    * - The trim's range and unit size. Five pins with all low as the middle code give codes -16 to +15, so +15 mV at 1 mV a step, short of plus and minus 16 mV. A 1 mV step is about 250 Ohm of the 600 kOhm string, less than the contact head of a 0.69 um res_high_po unit (about 400 Ohm), so the smallest step drawn that way is about 3 mV.
      - minor
      - Steps of at most 1.1 mV over at least -16 mV to +16 mV, and the trim string drawn in 5.73 um wide units. Open, closed by the divider trim.
@@ -190,33 +190,35 @@ The bias and pass cells were then drawn, each with its own configuration, and th
      - unchanged
    * - Phase margin at ff_hot and 1 uA, lowest over both breaks
      - 55.2 deg
-     - PM_NEW
+     - 55.4 deg
      - within 3 deg
    * - Start-up settling within 2% at ss_cold, 10 us ramp, 500 uA
      - 77.7 us
-     - SETTLE_NEW
+     - 78.3 us
      - 100 us
    * - Ground current at tt and 1 uA
      - 3.764 uA
-     - IGND_NEW
+     - 3.768 uA
      - 6 uA
    * - ``mc`` output sigma, tt, ss_cold, ff_hot
      - 3.81, 3.92, 3.68 mV
-     - MC_NEW
+     - 3.54, 3.60, 3.48 mV
      - 6.666 mV
    * - Model output sigma, tt, ss_cold, ff_hot
      - 4.06, 4.18, 3.91 mV
-     - MODEL_NEW
+     - 3.48, 3.55, 3.44 mV
      - 6.666 mV
    * - Model against ``mc``
      - 6.6%, 6.7%, 6.3%
-     - AGREE_NEW
+     - 1.6%, 1.6%, 1.4%
      - 25%
 
 The ``mc`` draw changed with the extraction, because the leaves now bring their devices in Magic's order, and the bias mirror as 2/8 halves, so the 40 seeds draw other values. The model follows, since it ramps the same extracted leaves with the same seeds.
 
-The pass cell's extraction adds 13.7 fF to GATE, against a budget of 150 fF. It adds 390 fF to CC, of which 381 fF is Magic's count of the MIM's met4 top plate against its met3 bottom plate, through a capm that shields them in silicon. The simulated Cc is therefore about 4.4% above its drawn 8.7 pF, which raises the phase margin a little. The snubber's capacitor gains 90 fF the same way. The pass cell has no VSS port, and its substrate capacitance goes to ground through signoff's ``untied_substrate`` node. Its own row, the V(GATE) that carries 500 uA at VIN 1.6 V and VOUT 1.2 V at ss_cold, is 0.528 V on the extraction against 0.529 V on the schematic and the amplifier's floor of 0.35 V.
+The pass cell's extraction adds 13.7 fF to GATE, against a budget of 150 fF, and 117 fF to CC. The first drawing added 390 fF to CC, of which 381 fF was Magic's count of the MIM's full met4 top plate against its met3 bottom plate, through a capm that shields them in silicon, and the simulated Cc was then 4.4% above its drawn 8.7 pF (phase margin 56.1 deg at ff_hot and 1 uA). The MIM unit now reaches its capm through a met4 frame and three strips, and 97 fF is left between CC and VOUT, most of it the met4 that joins the units and carries CC over the VOUT plate (``doc/failures/pass-mim-top-plate-coupling.md``). The pass cell has no VSS port, and its substrate capacitance (238 fF, mostly the n-well) goes to ground through signoff's ``untied_substrate`` node. Its own row, the V(GATE) that carries 500 uA at VIN 1.6 V and VOUT 1.2 V at ss_cold, is 0.528 V on the extraction against 0.529 V on the schematic and the amplifier's floor of 0.35 V.
 
 The bias cell's start-up latch still powers up in its start state with its extracted MOS capacitors. ``signoff sim signoff/bias.toml bias --corner tt,ss_cold,ff_hot --at tramp=1e-5,1e-3`` gave a start time of 0 us in every run, with IB reaching 90% at VIN of 0.795 V, 0.966 V and 0.668 V on the 10 us ramp (0.746 V, 0.901 V and 0.642 V on the schematic) and 0.971 V, 0.966 V and 0.948 V on the 1 ms ramp. The first drawing delayed IB to 1.10 V at ss_cold, because its met4 trunks coupled ``start`` and ``running`` to the mirror lines, and the trunks were spread apart to mend it (``doc/failures/bias-layout-latch-coupling.md``).
 
-The macro passes Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports) against ``cells/serldo.spice``, and the LEF check, and is 201 um by 138 um (27,766 um2, against 60,000 um2). Its own row, VOUT on the flat extraction of the whole macro at 100 uA, is MACRO_NEW.
+The macro passes Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports) against ``cells/serldo.spice``, and the LEF check, and is 201 um by 138 um (27,766 um2, against 60,000 um2). Its own row, VOUT on the flat extraction of the whole macro at 100 uA, is 1.1996 V to 1.1999 V over the three corners.
+
+``make crossings`` on the three extracted leaves met every row at the six crossings: VOUT 1.1992 V to 1.2003 V, ground current 4.51 uA at most, phase margin 54.9 deg or more (ff hot at 1.6 V, 1 uA), gain margin 24.3 dB or more, start-up within 71.6 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 44.8 mV at most and a bias current of 139 nA to 204 nA with no start-up delay.

@@ -370,24 +370,25 @@ def draw_head(d, slot, side):
     return d.rect("met1", li_x0 + 20, mid - 160, li_x1 - 20, mid + 160)
 
 
-def draw_resistor(d, x0, y0, length):
-    """res_high_po unit, w = 0.69 um, body length `length`, bottom-left of the poly at (x0, y0).
+def draw_resistor(d, x0, y0, length, width=690):
+    """res_high_po unit of width 0.69 um or 0.35 um, body length `length`, bottom-left of the poly at (x0, y0).
 
-    Returns the met1 pads of the bottom and top heads.
+    The body is the polyres span. Magic's xhrpoly is 0.16 um shorter and its device line adds the
+    0.16 um back, so the extracted l equals `length`. Returns the met1 pads of the bottom and top heads.
     """
-    width = 690
     head = 2080
     top = y0 + 2 * head + length
     d.rect("poly", x0, y0, x0 + width, top)
     d.rect("polyres", x0, y0 + head, x0 + width, y0 + head + length)
+    columns = (80, width - 250) if width >= 690 else ((width - 170) // 2,)
     pads = []
     for hy in (y0, top - head):
         # 0.19 um by 2.0 um poly contact, opening onto li and met1
         ly0 = hy + 80 if hy == y0 else hy
-        d.rect("licon", x0 + 250, ly0, x0 + 440, ly0 + 2000)
+        d.rect("licon", x0 + (width - 190) // 2, ly0, x0 + (width + 190) // 2, ly0 + 2000)
         d.rect("li", x0, hy, x0 + width, hy + head)
-        d.cuts("mcon", 170, 360, hy + 70, hy + head - 70, x0 + 80, vertical=True)
-        d.cuts("mcon", 170, 360, hy + 70, hy + head - 70, x0 + 440, vertical=True)
+        for column in columns:
+            d.cuts("mcon", 170, 360, hy + 70, hy + head - 70, x0 + column, vertical=True)
         pads.append(d.rect("met1", x0 + 50, hy + 25, x0 + width - 50, hy + head - 25))
     return pads
 
@@ -482,28 +483,6 @@ def resistor_chain(d, x0, y0, count, body, pitch=1500):
         a, b = pads[number][end], pads[number + 1][end]
         d.rect("met1", a[0], a[1] + 400, b[2], a[3] - 400)
     return pads[0][1], pads[-1][1 - count % 2]
-
-
-def draw_narrow_resistor(d, x0, y0, length):
-    """res_high_po unit, w = 0.35 um, body length `length`, bottom-left of the poly at (x0, y0).
-
-    The body is the polyres span; Magic's xhrpoly is 0.16 um shorter and it adds the 0.16 um back,
-    so the extracted l equals `length`. Returns the met1 pads of the bottom and top heads.
-    """
-    width = 350
-    head = 2080
-    top = y0 + 2 * head + length
-    d.rect("poly", x0, y0, x0 + width, top)
-    d.rect("polyres", x0, y0 + head, x0 + width, y0 + head + length)
-    pads = []
-    for hy in (y0, top - head):
-        # 0.19 um by 2.0 um poly contact, li exactly 0.35 um wide over it
-        ly0 = hy + 80 if hy == y0 else hy
-        d.rect("licon", x0 + 80, ly0, x0 + 270, ly0 + 2000)
-        d.rect("li", x0, hy, x0 + width, hy + head)
-        d.cuts("mcon", 170, 360, hy + 70, hy + head - 70, x0 + 90, vertical=True)
-        pads.append(d.rect("met1", x0 + 50, hy + 25, x0 + width - 50, hy + head - 25))
-    return pads
 
 
 def ring_beside(d, x0, y0, x1, y1, kind):

@@ -22,15 +22,14 @@ def main():
     if layer_properties.exists():
         view.load_layer_props(str(layer_properties))
     view.max_hier()
-    view.zoom_fit()
 
-    # write the picture, keeping the layout's aspect ratio
-    box = view.box()
+    # write the picture of the top cell's extent, keeping its aspect ratio
+    box = view.active_cellview().cell.dbbox()
     height = int(args.width * box.height() / box.width())
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.save_image(args.png, args.width, height)
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, False)
     print(f"render: wrote {args.png} ({args.width} x {height})")
 
 

@@ -3,8 +3,8 @@
 
 import argparse
 
-from draw import (NWELL_TAP, TAP, Drawing, Slot, Wiring, draw_narrow_resistor, draw_resistor_implants, draw_row, drop,
-                  joint, place_row, ring_beside, ring_tap, tie, write_gds)
+from draw import (NWELL_TAP, TAP, Drawing, Slot, Wiring, draw_resistor, draw_resistor_implants, draw_row, drop, joint,
+                  place_row, ring_beside, ring_tap, tie, write_gds)
 
 
 # device slots
@@ -38,7 +38,7 @@ def build():
     res_y0 = TAP + 600
     res_top = res_y0 + 2 * head + body
     res_x1 = res_x0 + (len(units) - 1) * unit_pitch + 350
-    pads = [draw_narrow_resistor(d, res_x0 + index * unit_pitch, res_y0, body) for index in range(len(units))]
+    pads = [draw_resistor(d, res_x0 + index * unit_pitch, res_y0, body, width=350) for index in range(len(units))]
     draw_resistor_implants(d, res_x0, res_y0, res_x1, res_top, 600)
     res_ring = d.ring(res_x0 - 600, res_y0 - 600, res_x1 + 600, res_top + 600, "p")
 

@@ -1,6 +1,6 @@
 # serldo
 
-serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.8 uA of its own at a 1 uA load at the typical corner. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.8 uA of its own at a 1 uA load at the typical corner. It is delivered as a drawn macro of 201 um by 138 um with a LEF view. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
 
 The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pair drives the gate of a pfet_01v8 pass device. The Miller capacitor Cc returns through the amplifier's output-side NMOS cascode (current-buffer compensation), so the start-up is soft and a fall of VOUT pulls the gate down at once. A series RC from the gate to VIN damps the inner loop that Cc and the cascode form with the pass device, and lets the gate follow supply steps.
 
@@ -23,39 +23,42 @@ The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pai
 
 ## Results
 
-Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). The amplifier and divider (serldo_core) are simulated from their drawn layout, extracted by Magic with capacitance only, and the bias and pass cells from their schematics, so the source "extracted core" below means that mix. The model rows come from the error-budget model, which ramps the same cells. Each figure comes from `signoff run signoff/serldo.toml` or `signoff run signoff/core.toml` (both run by `make check`) on 2026-12-25, on the commit that last changed this table. Both runs end SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives least, typical and greatest figures, the error budget term by term at each corner, the output noise and the plots.
+Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). Every leaf (serldo_bias, serldo_core and serldo_pass) is simulated from its own drawn layout, extracted by Magic with capacitance only, which the source "extracted leaves" below means. The model rows come from the error-budget model, which ramps the same extracted leaves. The figures come from `make check` on 2026-12-25, on the commit that last changed this table: `signoff run signoff/serldo.toml` for the regulator's rows, and the configuration named in the source for the others. Every configuration ends SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives least, typical and greatest figures, the error budget term by term at each corner, the output noise and the plots.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | extracted core |
-| vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | extracted core |
-| ignd | at most 6 uA | 3.76 uA | tt, 1 uA | extracted core |
-| startup_settle | at most 100 us | 77.7 us | ss_cold | extracted core |
-| startup_peak | at most 1.32 V | 1.1999 V | tt | extracted core |
-| bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | schematic (serldo_bias alone) |
-| pm | at least 45 deg | 55.2 deg | ff_hot, 1 uA | extracted core (55.6 deg on the schematic) |
-| undershoot | at most 150 mV | 41.4 mV | ff_hot | extracted core |
-| vout_sigma_tt | at most 6.666 mV | 3.81 mV | tt, 40 seeds | extracted core |
-| vout_sigma_ss_cold | at most 6.666 mV | 3.92 mV | ss_cold, 40 seeds | extracted core |
-| vout_sigma_ff_hot | at most 6.666 mV | 3.68 mV | ff_hot, 40 seeds | extracted core |
-| model_sigma_tt | at most 6.666 mV | 4.06 mV | tt, 40 seeds | model |
-| model_sigma_ss_cold | at most 6.666 mV | 4.18 mV | ss_cold, 40 seeds | model |
-| model_sigma_ff_hot | at most 6.666 mV | 3.91 mV | ff_hot, 40 seeds | model |
-| model agreement (goals) | within 25% of `mc` | 6.7% | ss_cold (6.6% at tt, 6.3% at ff_hot) | model against extracted core |
-| psrr (stretch) | at least 30 dB | 34.5 dB | ss_cold, 500 uA, 10 kHz | extracted core |
-| bias_current (own row) | 75 nA to 500 nA | 122 nA to 209 nA | ss_cold, ff_hot | schematic (serldo_bias alone) |
-| startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | extracted core |
-| line_peak (own row) | at most 1.32 V | 1.225 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | extracted core |
-| gain_margin (own row) | at least 10 dB | 23.9 dB | ff_hot, 1 uA | extracted core |
-| core_gain (own row of the core) | at least 60 dB | 63.9 dB | ff_hot | extracted core, IB from a current source |
+| function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | extracted leaves |
+| vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | extracted leaves |
+| ignd | at most 6 uA | 3.77 uA | tt, 1 uA | extracted leaves |
+| startup_settle | at most 100 us | 78.3 us | ss_cold | extracted leaves |
+| startup_peak | at most 1.32 V | 1.1999 V | tt | extracted leaves |
+| bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | extracted leaves (serldo_bias alone) |
+| pm | at least 45 deg | 55.4 deg | ff_hot, 1 uA | extracted leaves |
+| undershoot | at most 150 mV | 41.4 mV | ff_hot | extracted leaves |
+| vout_sigma_tt | at most 6.666 mV | 3.54 mV | tt, 40 seeds | extracted leaves |
+| vout_sigma_ss_cold | at most 6.666 mV | 3.60 mV | ss_cold, 40 seeds | extracted leaves |
+| vout_sigma_ff_hot | at most 6.666 mV | 3.48 mV | ff_hot, 40 seeds | extracted leaves |
+| model_sigma_tt | at most 6.666 mV | 3.48 mV | tt, 40 seeds | model |
+| model_sigma_ss_cold | at most 6.666 mV | 3.55 mV | ss_cold, 40 seeds | model |
+| model_sigma_ff_hot | at most 6.666 mV | 3.44 mV | ff_hot, 40 seeds | model |
+| model agreement (goals) | within 25% of `mc` | 1.6% | tt (1.6% at ss_cold, 1.4% at ff_hot) | model against extracted leaves |
+| psrr (stretch) | at least 30 dB | 33.9 dB | ss_cold, 500 uA, 10 kHz | extracted leaves |
+| bias_current (own row) | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot | extracted leaves (serldo_bias alone) |
+| startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | extracted leaves |
+| line_peak (own row) | at most 1.32 V | 1.226 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | extracted leaves |
+| gain_margin (own row) | at least 10 dB | 24.1 dB | ff_hot, 1 uA | extracted leaves |
+| core_gain (own row of the core) | at least 60 dB | 63.9 dB | ff_hot | extracted core, pass cell's schematic as load, IB from a current source (`signoff/core.toml`) |
+| gate_headroom (own row of the pass cell) | at least 0.35 V | 0.528 V | ss_cold, 500 uA | extracted pass cell (`signoff/pass.toml`) |
+| bias_current_ramp (own row of the bias cell) | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot | extracted bias cell (`signoff/bias.toml`) |
+| macro_vout (own row of the macro) | 1.175 V to 1.225 V | 1.1996 V | ff_hot, 100 uA | extracted macro (`signoff/macro.toml`) |
 
-The drawn core passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS (60 devices and 8 ports match), in `signoff run signoff/core.toml`.
+Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (60 devices and 8 ports match), serldo_bias (31 devices and 3 ports), serldo_pass (7 devices and 4 ports) and the macro `serldo` (98 devices and 4 ports), whose LEF view also passes signoff's LEF check.
 
-`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the extracted core, every row was met there, with VOUT from 1.1992 V to 1.2003 V, phase margin 54.8 deg or more, start-up within 71.1 us, a slow-ramp peak of 1.246 V at most, a line-step peak of 1.228 V at most and an undershoot of 44.9 mV at most.
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves, every row was met there, with VOUT from 1.1992 V to 1.2003 V, ground current 4.51 uA at most, phase margin 54.9 deg or more, gain margin 24.3 dB or more, start-up within 71.6 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 44.8 mV at most and a bias current of 139 nA to 204 nA.
 
-Three planted faults are caught in every run: a miswired bias start-up (`dead_bias_start`, by bias_start), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.5 deg) and an input pair at 10 um2 a side in both schematic and layout (`fault_pair_min_area`, by model_sigma_tt, 10.25 mV). The core's configuration catches the divider strapped one unit off its centre (`fault_divider_tap`, by LVS).
+Three planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.7 deg) and an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 7.61 mV). The core's configuration catches the divider strapped one unit off its centre (`fault_divider_tap`, by LVS).
 
-A supply dip below dropout with a recovery in 1 us still overshoots to 1.406 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, extracted core, no row). Both are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
+A supply dip below dropout with a recovery in 1 us still overshoots to 1.407 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.30 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row). Both come from the three extracted leaves and are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
 
 ## Set-up
 
@@ -129,7 +132,7 @@ The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the
 | `signoff/pass.toml` | gate_headroom: V(GATE) that carries 500 uA at VIN 1.6 V and VOUT 1.2 V | at least 0.35 V (the amplifier's output floor) | 0.528 V | ss_cold |
 | `signoff/bias.toml` | bias_current_ramp: IB at the end of a 10 us supply ramp into the amplifier's input diode | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot |
 
-The extracted pass cell adds 13.7 fF to GATE (the budget is 150 fF) and 390 fF to CC. Of the latter, 381 fF is Magic's count of the MIM's met4 top plate against its met3 bottom plate through the capm, which the capm itself shields in silicon, so the simulated Cc is about 4.4% above the drawn 8.7 pF. The pass cell has no VSS port, and its substrate capacitance (222 fF, mostly the n-well) goes to ground through signoff's `untied_substrate` node. The extracted bias cell keeps the names `start` and `running`, which are also labelled in its layout, so the benches' node sets on the latch still reach it. Its wiring is 257 fF, most of it the n-well to VSS.
+The extracted pass cell adds 13.7 fF to GATE (the budget is 150 fF) and 117 fF to CC. Each MIM unit reaches its capm through a met4 frame and three strips rather than a full plate, because Magic counts met4 against the met3 plate through the capm, which shields them in silicon. The pass cell has no VSS port, and its substrate capacitance (238 fF, mostly the n-well) goes to ground through signoff's `untied_substrate` node. The extracted bias cell keeps the names `start` and `running`, which are also labelled in its layout, so the benches' node sets on the latch still reach it. Its wiring is 257 fF, most of it the n-well to VSS.
 
 The extracted leaves are flat, so benches of the regulator probe only the leaves' ports and the nets of `serldo` (such as `xdut.gate`), and `headroom` reaches inside the amplifier with `--schematic`.
 
@@ -166,6 +169,8 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
 | `headroom` | Diagnostic, with `--schematic`: V(GATE), the tail's VSD, the pair's current and the saturation margins of the output sink and cascode |
 | `core_gain` | The core alone: the steepest slope of V(GATE) against FB in a DC sweep |
+| `pass_gate` | The pass cell alone: the V(GATE) at which it carries 500 uA at VIN 1.6 V and VOUT 1.2 V, from a DC sweep of GATE |
+| `macro` | The macro alone: VOUT and the ground current at the end of a transient, probed only at the macro's ports |
 | `model` | Command bench: the error-budget model above |
 | `noise` | Diagnostic: output noise density at 1 kHz and 10 kHz and its integral from 10 Hz to 100 kHz, an estimate from `.noise`, with the bench's own resistors noiseless |
 
