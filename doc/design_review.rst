@@ -219,6 +219,6 @@ The pass cell's extraction adds 13.7 fF to GATE, against a budget of 150 fF, and
 
 The bias cell's start-up latch still powers up in its start state with its extracted MOS capacitors. ``signoff sim signoff/bias.toml bias --corner tt,ss_cold,ff_hot --at tramp=1e-5,1e-3`` gave a start time of 0 us in every run, with IB reaching 90% at VIN of 0.795 V, 0.966 V and 0.668 V on the 10 us ramp (0.746 V, 0.901 V and 0.642 V on the schematic) and 0.971 V, 0.966 V and 0.948 V on the 1 ms ramp. The first drawing delayed IB to 1.10 V at ss_cold, because its met4 trunks coupled ``start`` and ``running`` to the mirror lines, and the trunks were spread apart to mend it (``doc/failures/bias-layout-latch-coupling.md``).
 
-The macro passes Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports) against ``cells/serldo.spice``, and the LEF check, and is 201 um by 138 um (27,766 um2, against 60,000 um2). Its own row, VOUT on the flat extraction of the whole macro at 100 uA, is 1.1996 V to 1.1999 V over the three corners.
+The macro passes Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports) against ``cells/serldo.spice``, and the LEF check, and is 201 um by 138 um (27,766 um2, against 60,000 um2). Its own row, VOUT on the flat extraction of the whole macro at 100 uA, is 1.1996 V to 1.1999 V over the three corners. In that flat extraction the macro's wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC and 97 fF on IB.
 
 ``make crossings`` on the three extracted leaves met every row at the six crossings: VOUT 1.1992 V to 1.2003 V, ground current 4.51 uA at most, phase margin 54.9 deg or more (ff hot at 1.6 V, 1 uA), gain margin 24.3 dB or more, start-up within 71.6 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 44.8 mV at most and a bias current of 139 nA to 204 nA with no start-up delay.

@@ -110,7 +110,7 @@ The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the
 
 `layout/serldo.py` also writes the LEF view (`lef/serldo.lef`, CLASS BLOCK, committed and checked against the one just built by `make gds`). Its pins are VIN and VOUT (met3, USE POWER), VSS (met3, USE GROUND) and VREF (met4, USE ANALOG), and every leaf's metal on li1 to met4, and every macro wire that is not a pin, is under an obstruction. `make lef` copies a newly built view over the committed one.
 
-`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`.
+`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`. In the macro's flat extraction the wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC and 97 fF on IB.
 
 ### The core
 
