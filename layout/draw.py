@@ -93,7 +93,7 @@ class Drawing:
         self.rect("capm", x0, y0, x0 + width, y0 + length)
 
         # Keep the met4 over the capm sparse. Magic counts met4 against the met3 plate through
-        # the capm, which shields them in silicon, so a full met4 plate adds a false 0.35 fF/um2.
+        # the capm, which shields them in silicon, so a full met4 plate adds a false 0.09 fF/um2.
         frame = (x0 + 195, y0 + 195, x0 + width - 195, y0 + length - 195)
         low, high = frame[1] + 200, frame[3] - 200
         count = (high - low) // MIM_STRIP_PITCH + 1

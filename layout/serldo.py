@@ -104,8 +104,8 @@ def build():
         y = row_y[net]
         d.rect("met3", min(x0, x1) - 200, y - ROW // 2, max(x0, x1) + 200, y + ROW // 2)
 
-    def riser(x, y0, y1, width=400):
-        d.rect("met4", x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))
+    def riser(x, y0, y1):
+        d.rect("met4", x - 200, min(y0, y1), x + 200, max(y0, y1))
 
     # core trunks carried up through the rail to their rows
     trunks = {net: port(core, net, core_at) for net in ("IB", "OUT", "CC", "INP")}
@@ -164,7 +164,7 @@ def build():
     for net, _, layer, box in pins:
         d.label(layer, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2, net)
     size = (right, top)
-    return d.cell, [bias, core, passing], pins, size, [(bias, bias_at), (core, core_at), (passing, pass_at)]
+    return d.cell, [(bias, bias_at), (core, core_at), (passing, pass_at)], pins, size
 
 
 def obstructions(cell, placed, pins):
@@ -189,8 +189,8 @@ def main():
     parser.add_argument("--out", default="build/gds/serldo.gds")
     parser.add_argument("--lef", default="build/lef/serldo.lef")
     args = parser.parse_args()
-    cell, leaves, pins, size, placed = build()
-    write_gds([cell] + leaves, args.out)
+    cell, placed, pins, size = build()
+    write_gds([cell] + [leaf for leaf, _ in placed], args.out)
     write_lef("serldo", size, pins, obstructions(cell, placed, pins), args.lef)
     print(f"serldo: {size[0] / 1000:.1f} um by {size[1] / 1000:.1f} um, {size[0] * size[1] / 1e6:,.0f} um2")
 
