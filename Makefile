@@ -75,6 +75,7 @@ datasheet: gds layout-png
 	signoff sim signoff/serldo.toml mc --corner tt
 	signoff sim signoff/serldo.toml model --corner tt
 	signoff sim signoff/serldo.toml noise --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4
+	signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot
 	python3 tools/datasheet_plots.py build/signoff --out doc/img
 
 # the model against mc seed by seed, from the last signoff run of the regulator, outside CI

@@ -13,7 +13,8 @@ Rref vref_src vref 50k
 
 .include $ROOT/cells/serldo_core.spice
 .include $ROOT/cells/serldo.spice
-Xdut vin 0 vref vout serldo
+* TRIM0 to TRIM4 tied to VSS, the middle code
+Xdut vin 0 vref vout 0 0 0 0 0 serldo
 
 * domain load
 Cload vout 0 1n

@@ -10,7 +10,8 @@ Rfb fb_src fb 1k
 Vout vout 0 1.2
 
 .include $ROOT/cells/serldo_pass.spice
-Xcore vin 0 inp fb vout gate cc ib serldo_core
+* TRIM0 to TRIM4 tied to VSS, the middle code
+Xcore vin 0 inp fb vout gate cc ib 0 0 0 0 0 serldo_core
 Xpass vin gate vout cc serldo_pass
 
 .control

@@ -13,7 +13,8 @@ Rref vref_src vref 50k
 * blocks in the order of serldo, with a probe at each break
 Xbias vin 0 ib_bias serldo_bias
 Vib ib_bias ib 0
-Xcore vin 0 vref fb vtop out cc ib serldo_core
+* TRIM0 to TRIM4 tied to VSS, the middle code
+Xcore vin 0 vref fb vtop out cc ib 0 0 0 0 0 serldo_core
 Xpass vin gate vout cc serldo_pass
 Vgate gate out DC 0 AC {vgate}
 Igate 0 out DC 0 AC {igate}

@@ -12,7 +12,8 @@ Vgnd vss 0 0
 
 .include $ROOT/cells/serldo_core.spice
 .include $ROOT/cells/serldo.spice
-Xdut vin vss vref vout serldo
+* TRIM0 to TRIM4 tied to VSS, the middle code
+Xdut vin vss vref vout vss vss vss vss vss serldo
 
 * domain load
 Cload vout 0 1n

@@ -15,7 +15,8 @@ Rref vref_src vref 50k noisy=0
 * place the blocks in the order of serldo, with IB read through Vib
 Xbias vin 0 ib_bias serldo_bias
 Vib ib_bias ib 0
-Xcore vin 0 vref fb vout gate cc ib serldo_core
+* TRIM0 to TRIM4 tied to VSS, the middle code
+Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 serldo_core
 Xpass vin gate vout cc serldo_pass
 
 * load the domain

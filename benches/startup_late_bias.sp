@@ -14,7 +14,8 @@ Rref vref_src vref 50k
 
 * An ideal current stands in for serldo_bias here, so that its arrival time can be forced.
 Ibias vin ib PWL(0 0 {tlate} 0 {tlate + 1u} 150n)
-Xcore vin 0 vref fb vout gate cc ib serldo_core
+* TRIM0 to TRIM4 tied to VSS, the middle code
+Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 serldo_core
 Xpass vin gate vout cc serldo_pass
 
 * domain load

@@ -8,7 +8,8 @@ Rref vref_src vref 50k
 
 .include $ROOT/cells/serldo_core.spice
 .include $ROOT/cells/serldo.spice
-Xdut vin 0 vref vout serldo
+* TRIM0 to TRIM4 tied to VSS, the middle code
+Xdut vin 0 vref vout 0 0 0 0 0 serldo
 
 * domain load, rising with the supply, then stepped up at 150 us and back at 250 us
 Cload vout 0 1n

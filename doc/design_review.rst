@@ -158,12 +158,12 @@ Once the specification was met on the drawn core, the plan gained the whole draw
      - A ``pg`` bench at the three corners and the crossings, on the 10 us and 1 ms ramps: PG's highest value before VOUT reaches 1.04 V, its delay after the rising threshold, and PG low within 5 us in a dip to 1.0 V. Not built yet.
    * - The new parts do not fit the configurations, tests and faults as they stood. A comparator inside ``serldo`` that no configuration lists leaves every deck with an undefined subcircuit. An instance placed ahead of the core shifts every mismatch draw, so the model and ``mc`` decorrelate and the device-order test fails. The trim removes the strap line that ``fault_divider_tap`` patches. A fault that patches only the schematic of a drawn cell catches nothing, and every deck changes its port count.
      - major
-     - New leaves are drawn, with their own configurations, and listed in ``signoff/serldo.toml``. New instances go last in ``serldo`` and in the model's ramp deck. Every deck changes in the landing that changes a port. A layout patch is remade with the script that it patches, and every fault on a drawn cell patches its layout too. Closed for the pass and bias faults by the drawn leaves, open for the trim and the power-good monitor.
-     - ``signoff run signoff/serldo.toml`` with all three leaves drawn: ``dead_bias_start`` (XMS3's drain on nbias in the schematic and the layout script, with ``make gds``) caught by bias_start, 5 of 6 runs with no start time. ``fault_cc_to_gate`` (the Cc units' top plate on GATE in both) caught by pm, 33.7 deg at ff_hot and 1 uA. ``fault_pair_min_area`` and ``fault_divider_tap`` were remade against the scripts after the primitives moved to ``layout/draw.py``, and are still caught (7.61 mV by model_sigma_tt, and by the core's LVS). The device-order fixtures were remade from the new decks and came out unchanged, because the extracted leaves enter through the cells file that both decks include.
+     - New leaves are drawn, with their own configurations, and listed in ``signoff/serldo.toml``. New instances go last in ``serldo`` and in the model's ramp deck. Every deck changes in the landing that changes a port. A layout patch is remade with the script that it patches, and every fault on a drawn cell patches its layout too. Closed for the pass and bias faults by the drawn leaves and for the trim by the divider trim, open for the power-good monitor.
+     - ``signoff run signoff/serldo.toml`` with all three leaves drawn: ``dead_bias_start`` (XMS3's drain on nbias in the schematic and the layout script, with ``make gds``) caught by bias_start, 5 of 6 runs with no start time. ``fault_cc_to_gate`` (the Cc units' top plate on GATE in both) caught by pm, 33.7 deg at ff_hot and 1 uA. ``fault_pair_min_area`` and ``fault_divider_tap`` were remade against the scripts after the primitives moved to ``layout/draw.py``, and are still caught (7.61 mV by model_sigma_tt, and by the core's LVS). The device-order fixtures were remade from the new decks and came out unchanged, because the extracted leaves enter through the cells file that both decks include. With the trim, every deck ties TRIM0 to TRIM4 to VSS in the same landing, ``fault_divider_tap`` was remade on the new strap (the trim string's foot on the wrong node of the bottom leg), still caught by the core's LVS, and ``fault_trim_bit_order`` patches the schematic and the layout script together (see the divider trim below).
    * - The trim's range and unit size. Five pins with all low as the middle code give codes -16 to +15, so +15 mV at 1 mV a step, short of plus and minus 16 mV. A 1 mV step is about 250 Ohm of the 600 kOhm string, less than the contact head of a 0.69 um res_high_po unit (about 400 Ohm), so the smallest step drawn that way is about 3 mV.
      - minor
-     - Steps of at most 1.1 mV over at least -16 mV to +16 mV, and the trim string drawn in 5.73 um wide units. Open, closed by the divider trim.
-     - The ``trim`` bench prints the code span and the step at each corner, and the core's LVS compares the drawn units. Not built yet.
+     - Steps of at most 1.1 mV over at least -16 mV to +16 mV, and the trim string drawn in 5.73 um wide units. Closed by the divider trim, with each step drawn as eight 0.69 um units in parallel instead of one 5.73 um unit, because the wide unit's step moved 1.6% between tt and ss_cold against the 0.69 um legs and its largest step passed 1.1 mV (``doc/failures/trim-wide-unit-corner-drift.md``).
+     - ``trim`` in the ``make check`` of the divider trim below: the steps run from 1.033 mV to 1.094 mV over the codes and corners, the range is -16.75 mV to +16.14 mV at its narrowest (ff_hot), and the output rises at every code. The core's LVS matches every unit (404 devices), and Magic extracts each unit at l = 3.46 um, the schematic's length.
    * - The power-good sense fault can slip through. With SENSE and REF exchanged, PG rises as VOUT falls past about 1.05 V, inside the threshold window, if the bench sweeps VOUT down first.
      - minor
      - The rising threshold is measured on a rising sweep only, and a row requires PG low at VOUT = 1.0 V and high at 1.2 V. Open, closed by the power-good monitor.
@@ -222,3 +222,59 @@ The bias cell's start-up latch still powers up in its start state with its extra
 The macro passes Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports) against ``cells/serldo.spice``, and the LEF check, and is 201 um by 138 um (27,766 um2, against 60,000 um2). Its own row, VOUT on the flat extraction of the whole macro at 100 uA, is 1.1996 V to 1.1999 V over the three corners. In that flat extraction the macro's wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC and 97 fF on IB.
 
 ``make crossings`` on the three extracted leaves met every row at the six crossings: VOUT 1.1992 V to 1.2003 V, ground current 4.51 uA at most, phase margin 54.9 deg or more (ff hot at 1.6 V, 1 uA), gain margin 24.3 dB or more, start-up within 71.6 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 44.8 mV at most and a bias current of 139 nA to 204 nA with no start-up delay.
+
+The divider trim
+----------------
+
+The divider gained a 32-code trim in the core: a string of 32 steps of 269.6 Ohm between the two legs, a five-level tree of nfet_01v8_lvt switches (1/0.15) that takes FB from one of the string's 32 nodes, and the inverters of the five TRIM pins. The figures come from ``make check`` on the commit that added the trim (``signoff run`` of every configuration).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Before the trim
+     - With the trim, pins low
+     - Budget
+   * - serldo_core alone: area, wiring, core_gain at ff_hot
+     - 11,382 um2, 676.4 fF, 63.94 dB
+     - 19,706 um2, 1,279 fF, 63.94 dB
+     - at least 60 dB
+   * - Phase margin at ff_hot and 1 uA, lowest over both breaks
+     - 55.4 deg
+     - 55.0 deg
+     - within 3 deg
+   * - Gain margin at ff_hot and 1 uA
+     - 24.1 dB
+     - 23.2 dB
+     - 10 dB
+   * - Start-up settling within 2% at ss_cold, 10 us ramp, 500 uA
+     - 78.3 us
+     - 78.1 us
+     - 100 us
+   * - Ground current at tt and 1 uA
+     - 3.768 uA
+     - 3.740 uA
+     - 6 uA
+   * - ``mc`` output sigma, tt, ss_cold, ff_hot
+     - 3.54, 3.60, 3.48 mV
+     - 3.78, 3.84, 3.71 mV
+     - 6.666 mV
+   * - Model output sigma, tt, ss_cold, ff_hot
+     - 3.48, 3.55, 3.44 mV
+     - 4.00, 4.06, 3.93 mV
+     - 6.666 mV
+   * - Model against ``mc``
+     - 1.6%, 1.6%, 1.4%
+     - 5.9%, 5.6%, 6.1%
+     - 25%
+   * - Macro: area, LVS
+     - 27,766 um2, 98 devices and 4 ports
+     - 37,965 um2, 442 devices and 9 ports
+     - 60,000 um2
+
+With its pins low the trim leaves every row met. The divider's current falls from 2.000 uA to 1.971 uA, since the string adds 8.6 kOhm to the legs' 600 kOhm, and the switches add no error because they carry no DC current. At ss_cold and VIN 1.6 V an lvt switch of 1/0.15 is 2.9 kOhm with its tap at 0.6 V, 14 kOhm for the five levels beside the divider's 152 kOhm at FB, and the extracted wiring on FB is 38.9 fF. An nfet_01v8 switch of that size would be 6.3 kOhm there, and 530 kOhm at VIN 1.35 V on the way up, where the lvt switch is 73 kOhm. The ``mc`` spread moved because the trim's 256 units, 62 switches and 10 inverter devices join the core's devices in Magic's order, so each seed draws other values. Forty seeds give a sigma within about 11% of the true one, and the change is within that. The model still follows ``mc`` seed by seed (correlation 0.9998 or more), and it now lies above ``mc`` because its root-sum-square takes the amplifier and divider terms as uncorrelated, while these 40 seeds draw them with a sample correlation of -0.22 to -0.24.
+
+The ``trim`` bench found the step, the range and the trimmed accuracy at each corner. The steps run from 1.033 mV to 1.094 mV over the codes and corners, and the range is -16.75 mV to +16.14 mV at its narrowest, at ff_hot. The trimmed sigma is 0.287 mV at tt, 0.280 mV at ss_cold and 0.313 mV at ff_hot, against 1 mV (and the goal's 0.667 mV), and the model predicts 0.306 mV, 0.341 mV and 0.331 mV. The drift between the trim's 27 C and 1.8 V and the corner's own conditions, which the review left to this bench, is 0.146 mV at ss_cold and 0.124 mV at ff_hot by the model. ``fault_trim_bit_order`` (TRIM0 and TRIM4 exchanged in the schematic and the layout script) is caught by trim_sigma at 13.74 mV at tt (13.13 mV to 13.74 mV over the corners), against the review's estimate near 10 mV.
+
+The first string was drawn in 5.73 um units, as the plan had it. Its step was 1.6% larger at ss_cold than at tt, because the kit widens every res_high_po body by 0.011 um at ss, which is 1.6% of the legs' 0.69 um units and 0.2% of a 5.73 um one. Its largest step then reached 1.109 mV at ss_cold, and by hand the 15 steps up at ff_hot would have come to about 15.85 mV. Eight 0.69 um units in parallel track the legs, and the step then moves by less than 0.5% over the corners (``doc/failures/trim-wide-unit-corner-drift.md``). A step grows as VOUT squared, which the first sizing missed (``doc/failures/trim-step-grows-with-code.md``).

@@ -403,6 +403,57 @@ def draw_resistor_implants(d, x0, y0, x1, y1, ring_space):
     d.rect("rpm", x0 - 290, y0 - 200, x1 + 290, y1 + 200)
 
 
+# two-gate switch strips
+GATE = 150
+STRIP_WIDTH = 1000
+STRIP_LENGTH = 3 * CONTACT_ROW + 2 * GATE
+POLY_PAD = 370
+
+
+def column_contacts(d, x0, y0, y1):
+    """Licon column on a 0.29 um wide stretch of diffusion from x0, between y0 and y1, with li and met1."""
+    ly0, ly1 = d.cuts("licon", 170, 340, y0 + 100, y1 - 100, x0 + 60, vertical=True)
+    d.rect("li", x0 + 60, ly0 - 80, x0 + 230, ly1 + 80)
+    my0, my1 = d.cuts("mcon", 170, 360, ly0 - 80, ly1 + 80, x0 + 60, vertical=True)
+    return d.rect("met1", x0, my0 - 60, x0 + CONTACT_ROW, my1 + 60)
+
+
+def poly_contact(d, x0, y0):
+    """Poly pad with one licon, li, mcon and a met1 pad that takes a via1, lower-left corner at (x0, y0)."""
+    d.rect("poly", x0, y0, x0 + POLY_PAD, y0 + POLY_PAD)
+    d.rect("npc", x0, y0, x0 + POLY_PAD, y0 + POLY_PAD)
+    d.rect("licon", x0 + 100, y0 + 100, x0 + 270, y0 + 270)
+    d.rect("li", x0 + 20, y0 + 20, x0 + 350, y0 + 350)
+    d.rect("mcon", x0 + 100, y0 + 100, x0 + 270, y0 + 270)
+    return d.rect("met1", x0 + 35, y0 + 25, x0 + 335, y0 + 345)
+
+
+def switch_column(d, x0, centres, gate_top):
+    """Two-gate NMOS strips, input | gate | output | gate | input, on two vertical gate lines.
+
+    Each strip's diffusion runs along x from x0 and is STRIP_WIDTH tall about its centre. Both gate
+    lines run up to gate_top, where each ends in a contact on its outer side. Returns each strip's met1
+    pins (left, middle, right) and the met1 pads of the left and right gate contacts.
+    """
+    lines = (x0 + CONTACT_ROW, x0 + 2 * CONTACT_ROW + GATE)
+    x1 = x0 + STRIP_LENGTH
+    strips = []
+    for centre in centres:
+        y0, y1 = centre - STRIP_WIDTH // 2, centre + STRIP_WIDTH // 2
+        d.rect("diff", x0, y0, x1, y1)
+        strips.append([column_contacts(d, x, y0, y1) for x in (x0, lines[0] + GATE, lines[1] + GATE)])
+
+    # gate lines and their contacts
+    bottom = min(centres) - STRIP_WIDTH // 2 - ENDCAP
+    pads = []
+    for number, line in enumerate(lines):
+        d.rect("poly", line, bottom, line + GATE, gate_top)
+        pad_x = line + GATE - POLY_PAD if number == 0 else line
+        pads.append(poly_contact(d, pad_x, gate_top - POLY_PAD))
+
+    d.rect("nsdm", x0 - IMPLANT, min(centres) - STRIP_WIDTH // 2 - IMPLANT,
+           x1 + IMPLANT, max(centres) + STRIP_WIDTH // 2 + IMPLANT)
+    return strips, pads
 
 
 def write_gds(cells, out):
@@ -552,7 +603,7 @@ def layer_extents(cell):
 
 
 def write_lef(name, size, pins, obstructions, out):
-    """LEF view of a block: its size, pins as (net, use, layer, box) and obstructions as (layer, box), in nm."""
+    """LEF view of a block: its size, pins as (net, direction, use, layer, box) and obstructions as (layer, box), in nm."""
     def rect(box):
         return "RECT " + " ".join(f"{value / 1000:.3f}" for value in box) + " ;"
 
@@ -560,9 +611,9 @@ def write_lef(name, size, pins, obstructions, out):
              "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {size[0] / 1000:.3f} BY {size[1] / 1000:.3f} ;"]
     for net in dict.fromkeys(pin[0] for pin in pins):
-        use = next(pin[1] for pin in pins if pin[0] == net)
-        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
-        for _, _, layer, box in (pin for pin in pins if pin[0] == net):
+        direction, use = next(pin[1:3] for pin in pins if pin[0] == net)
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for _, _, _, layer, box in (pin for pin in pins if pin[0] == net):
             lines += [f"      LAYER {LEF_LAYERS[layer]} ;", f"        {rect(box)}"]
         lines += ["    END", f"  END {net}"]
     lines += ["  OBS"]

@@ -154,14 +154,20 @@ def build():
     # VREF straight up from the INP trunk to the top edge
     vref_pin = d.rect("met4", trunks["INP"][0], trunks["INP"][3] - 200, trunks["INP"][2], top)
 
+    # trim pins straight up from the core's top edge
+    trim_pins = []
+    for net in serldo_core.TRIM_PINS:
+        box = port(core, net, core_at)
+        trim_pins.append((net, "INPUT", "SIGNAL", "met4", d.rect("met4", box[0], box[3] - 200, box[2], top)))
+
     # VOUT from the Cc plate down to the bottom edge
     plate = port(passing, "VOUT", pass_at, layer="met3", pick=max)
     vout_pin = d.rect("met3", plate[0] + 2000, 0, plate[2] - 2000, plate[1] + 500)
 
     # pins at the edges
-    pins = [("VIN", "POWER", "met3", vin_pin), ("VSS", "GROUND", "met3", vss_pin),
-            ("VREF", "ANALOG", "met4", vref_pin), ("VOUT", "POWER", "met3", vout_pin)]
-    for net, _, layer, box in pins:
+    pins = [("VIN", "INOUT", "POWER", "met3", vin_pin), ("VSS", "INOUT", "GROUND", "met3", vss_pin),
+            ("VREF", "INPUT", "ANALOG", "met4", vref_pin), ("VOUT", "INOUT", "POWER", "met3", vout_pin)] + trim_pins
+    for net, _, _, layer, box in pins:
         d.label(layer, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2, net)
     size = (right, top)
     return d.cell, [(bias, bias_at), (core, core_at), (passing, pass_at)], pins, size
@@ -172,7 +178,7 @@ def obstructions(cell, placed, pins):
     boxes = []
     for leaf, at in placed:
         boxes += [(layer, shifted(box, *at)) for layer, box in layer_extents(leaf).items()]
-    pin_boxes = {(layer, box) for _, _, layer, box in pins}
+    pin_boxes = {(layer, box) for _, _, _, layer, box in pins}
     for polygon in cell.polygons:
         layer = LAYER_NAMES.get((polygon.layer, polygon.datatype))
         if layer not in LEF_LAYERS:

@@ -3,12 +3,271 @@
 
 import argparse
 
-from draw import (NWELL_TAP, PITCH, TAP, TRACK, Drawing, Slot, Wiring, draw_resistor, draw_resistor_implants,
-                  draw_row, drop, place_row, tie, write_gds)
+from draw import (NWELL_TAP, PITCH, STRIP_LENGTH, STRIP_WIDTH, TAP, TRACK, Drawing, Slot, Wiring, draw_resistor,
+                  draw_resistor_implants, draw_row, drop, place_row, switch_column, tie, via_grid, write_gds)
+
+# pin of each code bit, bit 0 first
+TRIM_PINS = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
+
+# trim string: 32 steps of eight parallel units, in four columns of eight steps side by side
+UNIT_LENGTH = 3460
+UNIT_WIDTH = 690
+UNIT_SPAN = 2 * 2080 + UNIT_LENGTH
+UNIT_PITCH = UNIT_WIDTH + 480      # the kit generator's spacing between units
+ROW_PITCH = UNIT_SPAN + 520        # and between their ends
+STEP_UNITS = 8
+ROWS = 8
+COLUMNS = 4
+STRIPS = COLUMNS * STEP_UNITS + 2  # an end dummy at each end of every row
+TAP_OFFSET = 600
+FIELD_SPACE = 600      # ring or tap strip to the units or switches inside
+LEVEL_PITCH = 2000
+INVERTER_PITCH = 4000
 
 
 def n_slot(name, gate, top, **options):
     return Slot(name, 2500, [20000, 20000], gate, "VSS", top, **options)
+
+
+def connect(d, source, pin):
+    """Met2 along y = source's from its via to the pin's contact column, then met1 along the column to the pin."""
+    x, y = source
+    column = (pin[0] + pin[2]) // 2
+    d.rect("met2", min(x, column) - 150, y - 160, max(x, column) + 150, y + 160)
+    d.via1(column, y)
+    d.rect("met1", pin[0], min(y, pin[1]), pin[2], max(y, pin[3]))
+
+
+def switch_levels(d, x0, step, taps, gate_top):
+    """Tap select levels fed from taps (x, y) in code order, level L at x0 + L * step.
+
+    A level's strip sits midway between its two inputs, the lower code on its left contact.
+    Returns the output's via (x, y) and each level's gate pads.
+    """
+    sources = taps
+    gates = []
+    level = 0
+    while len(sources) > 1:
+        pairs = [(sources[2 * number], sources[2 * number + 1]) for number in range(len(sources) // 2)]
+        centres = [(low[1] + high[1]) // 2 // 10 * 10 for low, high in pairs]
+        strips, pads = switch_column(d, x0 + level * step, centres, gate_top)
+        outputs = []
+        for (low, high), (left, middle, right), centre in zip(pairs, strips, centres):
+            connect(d, low, left)
+            connect(d, high, right)
+            x = (middle[0] + middle[2]) // 2
+            d.via1(x, centre)
+            outputs.append((x, centre))
+        gates.append(pads)
+        sources = outputs
+        level += 1
+    return sources[0], gates
+
+
+def band_of(code):
+    """Column and band (0 at the top, ROWS at the bottom) of node r<code>.
+
+    Columns run down, up, down, up, so that r8, r16 and r24 are head plates shared by two
+    neighbouring columns.
+    """
+    column = min(code // STEP_UNITS, COLUMNS - 1)
+    offset = code - column * STEP_UNITS
+    return column, offset if column % 2 == 0 else ROWS - offset
+
+
+def node_at(column, band):
+    """Code of the node where a column meets a band, the inverse of band_of."""
+    start = column // 2 * 2 * ROWS
+    return start + (band if column % 2 == 0 else 2 * ROWS - band)
+
+
+def draw_trim(d, wiring, right, ring_bottom):
+    """Trim string and tap select in a p-tap ring whose outer right edge is at `right`.
+
+    Returns the vias of the string's two ends (r0, r32) and of FB, and the ring.
+    """
+    # from the left: select for codes 0 to 15, the string, select for codes 16 to 31 with the last level
+    group_widths = (6 * LEVEL_PITCH + STRIP_LENGTH, 7 * LEVEL_PITCH + STRIP_LENGTH)
+    field_width = (STRIPS - 1) * UNIT_PITCH + UNIT_WIDTH
+    inner_x1 = right - TAP
+    inner_x0 = inner_x1 - (6 * FIELD_SPACE + 2 * TAP + field_width + sum(group_widths))
+    left_x0 = inner_x0 + FIELD_SPACE
+    strip_left = left_x0 + group_widths[0] + FIELD_SPACE
+    field_x0 = strip_left + TAP + FIELD_SPACE
+    strip_right = field_x0 + field_width + FIELD_SPACE
+    right_x0 = strip_right + TAP + FIELD_SPACE
+
+    def left_level(position):
+        return left_x0 + position * LEVEL_PITCH
+
+    def right_level(position):
+        return right_x0 + position * LEVEL_PITCH
+
+    def row_y(row):
+        return ring_bottom + FIELD_SPACE + (ROWS - 1 - row) * ROW_PITCH
+
+    def row_middle(row):
+        return row_y(row) + UNIT_SPAN // 2
+
+    # draw the units, rows numbered from the top
+    field_y0 = row_y(ROWS - 1)
+    field_y1 = row_y(0) + UNIT_SPAN
+    units = [[draw_resistor(d, field_x0 + strip * UNIT_PITCH, row_y(row), UNIT_LENGTH) for strip in range(STRIPS)]
+             for row in range(ROWS)]
+    draw_resistor_implants(d, field_x0, field_y0, field_x0 + field_width, field_y1, FIELD_SPACE)
+
+    def band_pads(band, strip):
+        """Met1 pads of one strip's heads that meet at a band: the bottom of the row above, the top of the one below."""
+        pads = []
+        if band > 0:
+            pads.append(units[band - 1][strip][0])
+        if band < ROWS:
+            pads.append(units[band][strip][1])
+        return pads
+
+    def plate(band, first, last):
+        """Box over the heads of strips first to last at a band."""
+        pads = band_pads(band, first) + band_pads(band, last)
+        return (min(pad[0] for pad in pads), min(pad[1] for pad in pads),
+                max(pad[2] for pad in pads), max(pad[3] for pad in pads))
+
+    def band_y(band):
+        box = plate(band, 0, 0)
+        return (box[1] + box[3]) // 2 // 10 * 10
+
+    def pad_x(strip):
+        pad = units[0][strip][0]
+        return (pad[0] + pad[2]) // 2
+
+    # draw the ring, and the tap strips between the string and the select
+    inner_y1 = field_y1 + FIELD_SPACE
+    gate_top = field_y1
+    ring = d.ring(inner_x0, ring_bottom, inner_x1, inner_y1, "p")
+    for x in (strip_left, strip_right):
+        d.tap_strip(x, ring_bottom, x + TAP, inner_y1, "p", reach=(300, 300))
+
+    # join the heads by node and band: the eight units of a step to each other and to the step below.
+    # Where the string turns into the next column, its current crosses a single row of heads, so met2
+    # doubles that plate.
+    turns = set()
+    for band in range(ROWS + 1):
+        columns = {}
+        for column in range(COLUMNS):
+            columns.setdefault(node_at(column, band), []).append(column)
+        for code, shared in columns.items():
+            box = plate(band, STEP_UNITS * shared[0] + 1, STEP_UNITS * shared[-1] + STEP_UNITS)
+            d.rect("met1", *box)
+            if len(shared) > 1:
+                d.rect("met2", *box)
+                via_grid(d, "via", *box)
+                turns.add(code)
+
+    # tie the dummies to the tap strips
+    for band in range(ROWS + 1):
+        for strip, tie_x in ((0, strip_left + TAP // 2), (STRIPS - 1, strip_right + TAP // 2)):
+            box = plate(band, strip, strip)
+            d.rect("met1", min(tie_x, box[0]), box[1], max(tie_x, box[2]), box[3])
+
+    # taps: each via stands off its plate's middle towards its first switch, so that the taps of two
+    # columns on one band pass each other; codes 0 to 15 leave to the left, 16 to 31 to the right
+    taps = []
+    for code in range(4 * ROWS):
+        column, band = band_of(code)
+        partner = band_of(code ^ 1)[1]
+        sign = -1 if partner > band else 1
+        strip = STEP_UNITS * column + (1 if column < 2 else STEP_UNITS)
+        tap = (pad_x(strip), band_y(band) + sign * TAP_OFFSET)
+        if code not in turns:
+            d.via1(*tap)
+        taps.append(tap)
+
+    # take the string's ends up to met3
+    r0 = taps[0]
+    d.via2(*r0)
+    r32 = (pad_x(STRIPS - 2), band_y(0) + TAP_OFFSET)
+    d.via1(*r32)
+    d.via2(*r32)
+
+    # left select: codes 0 to 7 beside the string, 8 to 15 at the far side, level 3 between them
+    out_0, gates_0 = switch_levels(d, left_level(6), -LEVEL_PITCH, taps[0:8], gate_top)
+    out_1, gates_1 = switch_levels(d, left_level(0), LEVEL_PITCH, taps[8:16], gate_top)
+    m3_0, [gates_3a] = switch_levels(d, left_level(3), 0, [out_0, out_1], gate_top)
+
+    # right select: codes 24 to 31 beside the string, 16 to 23 at the far side, then levels 3 and 4
+    out_2, gates_2 = switch_levels(d, right_level(6), -LEVEL_PITCH, taps[16:24], gate_top)
+    out_3, gates_3 = switch_levels(d, right_level(0), LEVEL_PITCH, taps[24:32], gate_top)
+    m3_1, [gates_3b] = switch_levels(d, right_level(3), 0, [out_2, out_3], gate_top)
+
+    # last level near the top, to keep FB short
+    last_y = row_middle(0)
+    [(left, middle, right_pin)], last_gates = switch_column(d, right_level(7), [last_y], gate_top)
+    connect(d, m3_1, right_pin)
+
+    # m3_0 crosses the string in met3 and comes down to the last level from above
+    d.via2(*m3_0)
+    left_x = (left[0] + left[2]) // 2
+    above = last_y + 1500
+    d.rect("met3", m3_0[0] - 200, m3_0[1] - 200, left_x + 200, m3_0[1] + 200)
+    d.rect("met3", left_x - 200, m3_0[1] - 200, left_x + 200, above + 200)
+    d.via2(left_x, above)
+    connect(d, (left_x, above), left)
+    fb = ((middle[0] + middle[2]) // 2, last_y)
+    d.via1(*fb)
+
+    # cover both selects with lvtn
+    low_y, high_y = row_middle(ROWS - 1) - STRIP_WIDTH // 2 - 180, last_y + STRIP_WIDTH // 2 + 180
+    for x0, width in ((left_x0, group_widths[0]), (right_x0, group_widths[1])):
+        d.rect("lvtn", x0 - 180, low_y, x0 + width + 180, high_y)
+
+    # take the gate lines up to the channel: each level takes its lower input on its left gate
+    for gates, first in ((gates_0, 0), (gates_1, 0), (gates_2, 0), (gates_3, 0), ([gates_3a], 3), ([gates_3b], 3)):
+        for bit, (left_pad, right_pad) in enumerate(gates, start=first):
+            wiring.stub(left_pad, "trim", f"trim{bit}_n")
+            wiring.stub(right_pad, "trim", f"trim{bit}")
+    # the last level's gates are the other way round, so that all pins low select the middle tap
+    wiring.stub(last_gates[0], "trim", "trim4")
+    wiring.stub(last_gates[1], "trim", "trim4_n")
+    return {"r0": r0, "r32": r32, "FB": fb, "ring": ring}
+
+
+def draw_inverters(d, wiring, x0, y0):
+    """Pin inverters: NMOS in a p-tap ring with inner corner (x0, y0), PMOS in a well above them.
+
+    Returns the two rings and the x of each bit's inverter.
+    """
+    nmos = [Slot(f"xin{bit}", 420, [150], f"trim{bit}", "VSS", f"trim{bit}_n", head="L") for bit in range(5)]
+    pmos = [Slot(f"xip{bit}", 420, [150], f"trim{bit}", f"trim{bit}_n", "VIN", head="L") for bit in range(5)]
+    for bit in range(5):
+        nmos[bit].x = pmos[bit].x = x0 + FIELD_SPACE + 500 + bit * INVERTER_PITCH
+    x1 = nmos[-1].x + 420 + 130 + FIELD_SPACE
+
+    # NMOS ring
+    n_top = draw_row(d, nmos, y0 + 700, "n")
+    n_ring = d.ring(x0, y0, x1, n_top + 700, "p")
+    for slot in nmos:
+        drop(d, slot.pins["bottom"], y0 - 205)
+
+    # PMOS well, 1 um of p-tap to n-well spacing above the NMOS ring
+    well_y0 = n_ring[3] + 1000 + NWELL_TAP + TAP
+    p_top = draw_row(d, pmos, well_y0 + 700, "p")
+    well = d.ring(x0, well_y0, x1, p_top + 700, "n")
+    for slot in pmos:
+        drop(d, slot.pins["top"], p_top + 700 + 205)
+
+    # trim channel above the PMOS well, for the inverters and the tap select's gates
+    wiring.channel("trim", well[3] + 1500, [name for bit in range(5) for name in (f"trim{bit}_n", f"trim{bit}")])
+
+    # gates and outputs to the channel; an output's via stands off its contact, since a via pad on the
+    # contact itself comes within 0.135 um of the other contact across the short gate
+    for bit in range(5):
+        top, bottom = nmos[bit].pins["top"], pmos[bit].pins["bottom"]
+        d.rect("met1", top[0], top[3] - 100, top[2], top[3] + 320)
+        d.rect("met1", bottom[0], bottom[1] - 320, bottom[2], bottom[1] + 100)
+        for slot in (nmos[bit], pmos[bit]):
+            wiring.stub(slot.pins["headL"], "trim", f"trim{bit}")
+        wiring.stub((top[0], top[3], top[2], top[3] + 320), "trim", f"trim{bit}_n")
+        wiring.stub((bottom[0], bottom[1] - 320, bottom[2], bottom[1]), "trim", f"trim{bit}_n")
+    return n_ring, well, [slot.x for slot in nmos]
 
 
 def build():
@@ -30,6 +289,20 @@ def build():
     div_x1 = div_x0 + (len(legs) - 1) * unit_pitch + 690
     draw_resistor_implants(d, div_x0, div_y0, div_x1, div_top, 600)
     div_ring = d.ring(div_x0 - 600, div_y0 - 600, div_x1 + 600, div_top + 600, "p")
+
+    # pin inverters above the divider, clear of the VTOP riser, with their rings on VSS and VIN
+    top_end, bottom_end = 1, 0
+    vtop_pad = pads[1][top_end]
+    vtop_x = (vtop_pad[0] + vtop_pad[2]) // 2
+    inverter_x0 = vtop_x + 2055
+    inverter_y0 = div_ring[3] + 1000 + TAP
+    inverter_ring, inverter_well, inverter_x = draw_inverters(d, wiring, inverter_x0, inverter_y0)
+    d.rect("met1", inverter_x0 + 2000, div_ring[3] - 300, inverter_x0 + 3000, inverter_ring[1] + 300)
+
+    # trim string and tap select left of the divider, their ring joined to the divider's
+    trim = draw_trim(d, wiring, div_ring[0] - 1000, ring_bottom)
+    for y in (ring_bottom + 2000, trim["ring"][3] - 2000):
+        d.rect("met1", trim["ring"][2] - 300, y - 500, div_ring[0] + 300, y + 500)
 
     # NMOS bank: folding sinks (A, B) and bias units in common centroid about MN0
     col_x0 = div_ring[2] + 1000 + TAP
@@ -220,7 +493,6 @@ def build():
             d.via1((pad[0] + pad[2]) // 2, y)
         d.rect("met2", (pa[0] + pa[2]) // 2 - 150, y - 160, (pb[0] + pb[2]) // 2 + 150, y + 160)
 
-    top_end, bottom_end = 1, 0
     for a, b in ((4, 5), (8, 9), (12, 13)):
         link_met1(a, b, top_end)
     for a, b in ((3, 6), (7, 10), (11, 14)):
@@ -230,32 +502,45 @@ def build():
     for a, b in ((1, 4), (5, 8), (9, 12), (13, 16)):
         link_met2(a, b, bottom_end, 1000)
 
-    # divider ends: the legs joined at the top, VSS at the bottom leg's end and on the dummies
-    link_met2(2, 16, top_end, 500)
+    # divider ends: VSS at the bottom leg's end and on the dummies
     vss_pad = pads[15][top_end]
     d.rect("met1", vss_pad[0], vss_pad[1], vss_pad[2], div_ring[3] - 205)
     for index in (0, len(legs) - 1):
         for pad, ring_y in ((pads[index][bottom_end], div_ring[1] + 205), (pads[index][top_end], div_ring[3] - 205)):
             d.rect("met1", pad[0], min(pad[1], ring_y), pad[2], max(pad[3], ring_y))
-    vtop_pad = pads[1][top_end]
-    vtop_x = (vtop_pad[0] + vtop_pad[2]) // 2
     d.via1(vtop_x, vtop_pad[1] + 1500)
     d.rect("met2", vtop_x - 150, vtop_pad[1] + 1500, vtop_x + 150, div_ring[3] + 1000)
     d.label("met2", vtop_x, div_ring[3] + 800, "VTOP")
 
-    # FB leaves the divider where the legs meet, in met2 beside its ring, and crosses the amplifier over a row
-    fb_end, fb_unit = top_end, 16
-    fb_pad = pads[fb_unit][fb_end]
-    fb_level = fb_pad[1] + 500
+    # trim string between the legs: r0 on the top leg's end, r32 on the bottom leg's start, in met3 over the field.
+    # r0 starts left of r32's riser, so it crosses above it.
+    for node, unit, level in (("r0", 16, 1700), ("r32", 2, 500)):
+        pad = pads[unit][top_end]
+        x, y = (pad[0] + pad[2]) // 2, pad[1] + level
+        d.via1(x, y)
+        d.via2(x, y)
+        end_x, end_y = trim[node]
+        d.rect("met3", end_x - 200, y - 200, end_x + 200, end_y + 200)
+        d.rect("met3", min(end_x, x) - 200, y - 200, max(end_x, x) + 200, y + 200)
+
+    # FB leaves the tap select's last level in met2 across the divider, rises beside its ring and crosses
+    # the amplifier over a row
+    fb_start, fb_level = trim["FB"]
     fb_x = div_ring[2] - TAP // 2
-    d.via1((fb_pad[0] + fb_pad[2]) // 2, fb_level)
-    d.rect("met2", (fb_pad[0] + fb_pad[2]) // 2, fb_level - 160, fb_x + 150, fb_level + 160)
+    d.rect("met2", fb_start - 150, fb_level - 160, fb_x + 150, fb_level + 160)
     fb_y = (wiring.track_y("cp2", "FB") + 1000 + p4_top) // 2
     fb_y -= fb_y % 5
     assert fb_y < p4_top - 1000
     d.rect("met2", fb_x - 150, min(fb_y, fb_level) - 185, fb_x + 150, max(fb_y, fb_level) + 185)
     d.via2(fb_x, fb_y)
     d.rect("met3", fb_x - 200, fb_y - TRACK // 2, trunk_x["FB"] + 200, fb_y + TRACK // 2)
+
+    # inverter well to the amplifier's well, and the trim lines out to the pins
+    vin_y = (inverter_well[1] + inverter_well[3]) // 2
+    d.rect("met1", inverter_well[2] - 300, vin_y - 500, well[0] + 300, vin_y + 500)
+    pin_x = [x + INVERTER_PITCH // 2 for x in inverter_x]
+    for bit, x in enumerate(pin_x):
+        wiring.extend("trim", f"trim{bit}", x)
 
     # grounds joined
     bridge_y = (nring[1] + nring[3]) // 2
@@ -272,6 +557,14 @@ def build():
         d.label("met4", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2, net)
     d.label("met1", (nring[0] + nring[2]) // 2, nring[1] + 205, "VSS")
     d.label("met1", (well[0] + well[2]) // 2, well[3] - 205, "VIN")
+
+    # trim pins in met4 from their lines up to the core's top edge
+    top = round(d.cell.bounding_box()[1][1] * 1000)
+    for bit, pin in enumerate(TRIM_PINS):
+        x, y = pin_x[bit], wiring.track_y("trim", f"trim{bit}")
+        d.via3(x, y)
+        d.rect("met4", x - TRACK // 2, y - 200, x + TRACK // 2, top)
+        d.label("met4", x, top - 500, pin)
     return d.cell
 
 

@@ -2,8 +2,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import crossing, decks
+from model import crossing, decks, runner, trim
 
 SEEDS = range(1, 41)
 WORKERS = 4
@@ -28,9 +26,13 @@ FINE = 1.0
 SLOWER = 0.25
 MARGIN_V = 0.002
 IB_WINDOW_NA = (75, 500)
+TAP_INP_V = -0.1       # INP 50 mV below FB while the trim step is read
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
+# a trim step is eight res_high_po units in parallel; the kit's mismatch of body and head, as a fraction
+# times sqrt(um2) and sqrt(um)
+TRIM_UNIT_W, TRIM_UNIT_L, TRIM_UNITS = 0.69, 3.46, 8
+TRIM_BODY_OHMS, TRIM_HEAD_OHMS = 1747.4, 409.4
+BODY_PELGROM, HEAD_PELGROM = 2.06e-2, 6.3e-2
 
 class ModelError(Exception):
     pass
@@ -42,47 +44,19 @@ class Sample:
     vin: float
     iload: float
     seed: int | None
+    at_trim: bool = False
     tap_ratio: float = math.nan
     offset_v: float = math.nan
     lag_v: float = math.nan
     residual_v: float = 0.0
 
 
-def read_figures(text, source):
-    """Every 'name = number' line of a log."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{source}: unreadable figure {line.strip()!r}") from None
-    return figures
-
-
 def run_ngspice(folder, name, deck):
-    """Run one deck in its own folder and return its figures."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise ModelError(f"{path}: ngspice exited with {result.returncode}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise ModelError(f"{path}: {line.strip()}")
-    figures = read_figures(text, path)
-    for key in ("tap_ratio", "ib_na", "ramp_written"):
-        if key not in figures:
-            raise ModelError(f"{path}: printed no {key}")
+    """Run one ramp deck and return its figures, with the bias current inside its row's window."""
+    figures = runner.run_deck(folder, name, deck, ("tap_ratio", "ib_na", "ramp_written"))
     low, high = IB_WINDOW_NA
     if not low <= figures["ib_na"] <= high:
-        raise ModelError(f"{path}: bias current {figures['ib_na']:.1f} nA outside {low} nA to {high} nA")
+        raise ModelError(f"{folder / name}.sp: bias current {figures['ib_na']:.1f} nA outside {low} nA to {high} nA")
     return figures
 
 
@@ -113,10 +87,11 @@ def run_sample(sample, header, netlist_path, root):
     folder = root / sample.name
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
-    if sample.seed is None:
-        header_path.write_text(header)
-    else:
-        header_path.write_text(decks.mismatch_header(header, sample.seed))
+    if sample.seed is not None:
+        header = decks.mismatch_header(header, sample.seed)
+    if sample.at_trim:
+        header = decks.conditions_header(header, trim.TRIM_TEMP_C, trim.TRIM_VDD_V)
+    header_path.write_text(header)
 
     tap, coarse = ramp(folder, "coarse", header_path, netlist_path, sample, COARSE_SPAN_V, COARSE)
     tap_fine, fine = ramp(folder, "fine", header_path, netlist_path, sample, span_of(coarse), FINE)
@@ -141,6 +116,19 @@ def run_sample(sample, header, netlist_path, root):
     return sample
 
 
+def tap_at_code(code, header, netlist_path, root, vin):
+    """Divider tap without mismatch at one trim code."""
+    folder = root / f"tap_code_{code:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    pins = " ".join("vin" if level else "0" for level in trim.pin_levels(code))
+    settings = decks.RampSettings(vin=vin, iload=NOMINAL_LOAD_A, start_v=TAP_INP_V, peak_v=TAP_INP_V,
+                                  ramp_s=1, step_s=1)
+    figures = runner.run_deck(folder, "tap", decks.tap_deck("header.spice", netlist_path, settings, pins),
+                              ("tap_ratio", "ib_na"))
+    return figures["tap_ratio"]
+
+
 def output_v(offset_v, tap_ratio, reference_v=decks.REFERENCE_V):
     """Closed-loop output for an amplifier offset and a divider ratio."""
     return (reference_v - offset_v) / tap_ratio
@@ -152,9 +140,11 @@ def main():
     netlist_file = os.environ.get("SIGNOFF_NETLIST")
     run_dir = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
-    if not all((corner, header_file, netlist_file, run_dir, vdd)):
-        raise ModelError("SIGNOFF_CORNER, _HEADER, _NETLIST, _DIR and _VDD must be set")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not all((corner, header_file, netlist_file, run_dir, vdd, temp)):
+        raise ModelError("SIGNOFF_CORNER, _HEADER, _NETLIST, _DIR, _VDD and _TEMP must be set")
     vdd = float(vdd)
+    trimmed_here = float(temp) == trim.TRIM_TEMP_C and vdd == trim.TRIM_VDD_V
     root = Path(run_dir)
     header = Path(header_file).read_text()
     netlist_path = Path(netlist_file).resolve()
@@ -165,13 +155,19 @@ def main():
         key = (round(vin, 6), iload)
         systematic.setdefault(key, Sample(f"nominal_{vin:g}v_{iload * 1e6:g}ua", vin, iload, None))
     random = [Sample(f"seed_{seed:02d}", vdd, NOMINAL_LOAD_A, seed) for seed in SEEDS]
-    print(f"model: {corner}: {len(systematic)} nominal and {len(random)} mismatch ramps, "
-          f"{WORKERS} workers", flush=True)
+
+    # the same seeds where the trim is measured, unless that is this corner
+    at_trim = [] if trimmed_here else [Sample(f"trim_seed_{seed:02d}", trim.TRIM_VDD_V, NOMINAL_LOAD_A, seed, True)
+                                       for seed in SEEDS]
+    print(f"model: {corner}: {len(systematic)} nominal, {len(random)} mismatch and {len(at_trim)} trim-condition "
+          f"ramps, two tap reads, {WORKERS} workers", flush=True)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        taps = [pool.submit(tap_at_code, code, header, netlist_path, root, vdd)
+                for code in (trim.LOWEST_CODE, trim.HIGHEST_CODE)]
         jobs = [pool.submit(run_sample, sample, header, netlist_path, root)
-                for sample in list(systematic.values()) + random]
-        for job in jobs:
+                for sample in list(systematic.values()) + random + at_trim]
+        for job in jobs + taps:
             job.result()
 
     # systematic terms at the output, VOUT = (VREF - Vos) / beta, summed linearly
@@ -220,10 +216,35 @@ def main():
     print(f"divider_random_mv = {1e3 * divider_random:.4f}")
     print(f"sigma_out_mv = {1e3 * sigma_out:.4f}")
 
+    # trimmed output: each seed's code from its output where the trim is measured; the step is the mean
+    # over the whole range, since a tap read alone scatters by about 3% of one step
+    step = (output_v(0.0, taps[1].result()) - output_v(0.0, taps[0].result())) / (trim.HIGHEST_CODE - trim.LOWEST_CODE)
+    use = [output_v(sample.offset_v, sample.tap_ratio) for sample in random]
+    measured = use if trimmed_here else [output_v(sample.offset_v, sample.tap_ratio) for sample in at_trim]
+    moves = np.array([trim.trim_code(vout) - trim.MIDDLE_CODE for vout in measured], dtype=float)
+
+    # trim terms, root-sum-square: rounding to a step, the units' own mismatch over the codes moved,
+    # the procedure's step against the true one, and the drift between trim and use
+    unit_sigma = math.hypot(TRIM_BODY_OHMS * BODY_PELGROM / math.sqrt(TRIM_UNIT_W * TRIM_UNIT_L),
+                            TRIM_HEAD_OHMS * HEAD_PELGROM / math.sqrt(TRIM_UNIT_W))
+    unit_sigma /= (TRIM_BODY_OHMS + TRIM_HEAD_OHMS) * math.sqrt(TRIM_UNITS)
+    trim_terms = {
+        "trim_quantization_mv": step / math.sqrt(12),
+        "trim_step_mismatch_mv": step * unit_sigma * math.sqrt(np.mean(np.abs(moves))),
+        "trim_step_error_mv": abs(step - trim.STEP_V) * math.sqrt(np.mean(moves ** 2)),
+        "trim_drift_mv": 0.0 if trimmed_here else crossing.spread(np.subtract(use, measured)),
+    }
+    print(f"model: {corner}: trim measured at {trim.TRIM_TEMP_C:g} C and {trim.TRIM_VDD_V:g} V, "
+          f"codes moved by {moves.min():+.0f} to {moves.max():+.0f}")
+    print(f"trim_step_mv = {1e3 * step:.4f}")
+    for name, value in trim_terms.items():
+        print(f"{name} = {1e3 * value:.4f}")
+    print(f"trimmed_sigma_mv = {1e3 * math.sqrt(sum(value ** 2 for value in trim_terms.values())):.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, crossing.RampError, decks.DeckError) as error:
+    except (ModelError, runner.RunError, crossing.RampError, decks.DeckError) as error:
         print(f"model: failed: {error}", flush=True)
         sys.exit(1)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import budget, crossing
+from model import budget, crossing, runner
 
 SEEDS = range(1, 41)
 VOUT_LINE = re.compile(r"^vout_mv = (\S+)$")
@@ -54,7 +54,7 @@ def model_outputs(model_dir, corner):
                 raise CompareError(f"{table}: unreadable row {row}") from None
     if sorted(rows) != list(SEEDS):
         raise CompareError(f"{table}: seeds {sorted(rows)}, expected 1 to 40")
-    figures = budget.read_figures(log.read_text(), log)
+    figures = runner.read_figures(log.read_text(), log)
     for key in ("sigma_out_mv", "sigma_vos_mv", "divider_random_mv"):
         if key not in figures:
             raise CompareError(f"{log}: no {key}")

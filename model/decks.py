@@ -12,6 +12,8 @@ SETTLE_S = 100e-6
 
 MISMATCH_LINE = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+(.*)$", re.IGNORECASE)
 SEED_LINE = re.compile(r"^(\.option\s+seed\s*=\s*)\S+(.*)$", re.IGNORECASE)
+TEMP_LINE = re.compile(r"^(\.temp\s+)\S+(.*)$", re.IGNORECASE)
+VDD_LINE = re.compile(r"^(\.param\s+vdd\s*=\s*)\S+(.*)$", re.IGNORECASE)
 
 
 class DeckError(Exception):
@@ -52,6 +54,22 @@ def mismatch_header(header, seed):
     return "\n".join(lines) + "\n"
 
 
+def conditions_header(header, temp, vdd):
+    """The header with another temperature and supply, nothing else changed (process, mismatch and seed kept)."""
+    lines = header.splitlines()
+    found = {"temperature": 0, "supply": 0}
+    for index, line in enumerate(lines):
+        for what, pattern, value in (("temperature", TEMP_LINE, temp), ("supply", VDD_LINE, vdd)):
+            match = pattern.match(line)
+            if match:
+                lines[index] = f"{match.group(1)}{value:g}{match.group(2)}"
+                found[what] += 1
+    for what, count in found.items():
+        if count != 1:
+            raise DeckError(f"header has {count} {what} lines, expected exactly one")
+    return "\n".join(lines) + "\n"
+
+
 def drive_pwl(sign, settings):
     """PWL of one input: the common level plus or minus half the drive, scaled by drive_on."""
     def level(drive):
@@ -69,8 +87,8 @@ def drive_pwl(sign, settings):
     return "PWL(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
 
 
-def ramp_deck(header_path, netlist_path, settings, ramp_file):
-    """One sample: the divider tap with FB undriven, then the ramp with FB driven."""
+def circuit(header_path, netlist_path, settings, pins="0 0 0 0 0"):
+    """The blocks in the order of serldo, with the output held and both inputs drivable."""
     return f"""serldo amplifier offset by the open-loop ramp
 .include {header_path}
 .include {netlist_path}
@@ -81,10 +99,10 @@ Rin vin_src vin 1
 Vhold vout 0 PWL(0 0 {SUPPLY_RISE_S:g} {HOLD_V:g})
 Rload vout 0 {HOLD_V / settings.iload:.9g}
 
-* blocks in the order of serldo, IB read through Vib
+* blocks in the order of serldo, IB read through Vib, TRIM0 to TRIM4 as given (all at VSS for the middle code)
 Xbias vin 0 ib_bias serldo_bias
 Vib ib_bias ib 0
-Xcore vin 0 inp fb vout gate cc ib serldo_core
+Xcore vin 0 inp fb vout gate cc ib {pins} serldo_core
 Xpass vin gate vout cc serldo_pass
 
 * differential drive, INP up and FB down
@@ -93,19 +111,45 @@ Vinp inp_src 0 {drive_pwl(+1, settings)}
 Rinp inp_src inp {DRIVE_OHMS:g}
 Vfb fb_src 0 {drive_pwl(-1, settings)}
 Rfb fb_src fb {{rfb}}
+"""
 
-.control
-set num_threads=1
-save fb vout i(vhold) i(vib) inp_src fb_src
 
-* divider tap with FB undriven and INP at the reference, as in the closed loop
+TAP_READ = f"""* divider tap with FB undriven and INP at the reference, as in the closed loop
 tran 1u {SETTLE_S:g}
 let last = length(fb) - 1
 let tap = v(fb)[last] / v(vout)[last]
 let ib = i(vib)[last] * 1e9
 echo "tap_ratio = $&tap"
 echo "ib_na = $&ib"
+"""
 
+
+def tap_deck(header_path, netlist_path, settings, pins):
+    """The divider tap alone, for one trim code's pins (VIN or 0), with INP held settings.start_v / 2 off 0.6 V.
+
+    Held well off FB, the amplifier sits against the same rail at every code, so the pair's gate current
+    through the divider is the same in every run and cancels from a step between two codes.
+    """
+    return f"""{circuit(header_path, netlist_path, settings, pins)}
+.control
+set num_threads=1
+save fb vout i(vib)
+alterparam drive_on=1
+reset
+
+{TAP_READ}.endc
+.end
+"""
+
+
+def ramp_deck(header_path, netlist_path, settings, ramp_file):
+    """One sample: the divider tap with FB undriven, then the ramp with FB driven."""
+    return f"""{circuit(header_path, netlist_path, settings)}
+.control
+set num_threads=1
+save fb vout i(vhold) i(vib) inp_src fb_src
+
+{TAP_READ}
 * ramp with FB driven; mismatch is kept across alterparam and reset
 alterparam rfb={DRIVE_OHMS:g}
 alterparam drive_on=1

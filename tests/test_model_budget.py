@@ -2,7 +2,7 @@
 
 import pytest
 
-from model import budget, crossing
+from model import budget, crossing, runner
 
 def echo_deck(*lines):
     body = "\n".join(f'echo "{line}"' for line in lines)
@@ -32,7 +32,7 @@ def test_run_with_figures(tmp_path):
 
 def test_run_without_tap_fails(tmp_path):
     deck = echo_deck("ib_na = 150", "ramp_written = 1")
-    with pytest.raises(budget.ModelError, match="tap_ratio"):
+    with pytest.raises(runner.RunError, match="tap_ratio"):
         budget.run_ngspice(tmp_path, "no_tap", deck)
 
 
@@ -44,5 +44,5 @@ def test_run_with_dead_bias_fails(tmp_path):
 
 def test_run_with_ngspice_error_fails(tmp_path):
     deck = "unknown model\nM1 d g 0 0 nokit_nmos w=1u l=1u\nV1 d 0 1\nV2 g 0 1\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(budget.ModelError):
+    with pytest.raises(runner.RunError):
         budget.run_ngspice(tmp_path, "broken", deck)

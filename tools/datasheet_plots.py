@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.lines import Line2D
 
-SOURCE = "schematic bias and pass, extracted core"
+SOURCE = "extracted leaves"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SAMPLES = 40
@@ -31,7 +31,9 @@ COMMANDS = {
     "noise": "signoff sim signoff/serldo.toml noise --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4",
     "mc": "signoff sim signoff/serldo.toml mc --corner tt",
     "model": "signoff sim signoff/serldo.toml model --corner tt",
+    "trim": "signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot",
 }
+CODES = 32
 LOADS = {"1e-06": "1 uA", "0.0005": "500 uA"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -308,6 +310,48 @@ def plot_mismatch(runs, out):
     return save(figure, out, "mismatch")
 
 
+def read_samples(path):
+    """The trim bench's samples.csv: untrimmed and trimmed output of each seed, in mV."""
+    if not path.is_file():
+        raise MissingData(f"{path} is missing; make it with: {COMMANDS['trim']}")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    if table.size != SAMPLES:
+        raise MissingData(f"{path} holds {table.size} seeds where {SAMPLES} are needed")
+    return table["untrimmed_mv"], table["trimmed_mv"]
+
+
+def plot_trim(runs, out):
+    figure, (codes_axis, spread_axis) = plt.subplots(2, 1, figsize=(6.4, 6.0), dpi=DPI)
+
+    # output against code, without mismatch
+    for corner in CORNERS:
+        folder = run_folder(runs, "trim", corner)
+        offsets = [read_figure(folder / f"code_{code:02d}" / "run.log", "vout_offset_uv") for code in range(CODES)]
+        codes_axis.plot(range(CODES), np.array(offsets) / 1e3, marker=".", color=COLORS[corner], lw=1, label=corner)
+    codes_axis.axvline(16, color="gray", lw=0.8, ls="--")
+    codes_axis.set_xlabel("Code (16 with every TRIM pin low)")
+    codes_axis.set_ylabel("VOUT - 1.20 V (mV)")
+    codes_axis.set_title(f"Trim range without mismatch, 100 uA ({SOURCE})", fontsize=9)
+    codes_axis.legend(loc="upper left", fontsize=7)
+    codes_axis.grid(alpha=0.3)
+
+    # the 40 seeds before and after the trim
+    untrimmed, _ = read_samples(run_folder(runs, "trim", "tt") / "samples.csv")
+    bins = np.linspace(untrimmed.min() - 1, untrimmed.max() + 1, 40)
+    spread_axis.hist(untrimmed, bins=bins, color="gray", alpha=0.5,
+                     label=f"untrimmed, 27 C, 1.8 V (sigma {np.std(untrimmed, ddof=1):.2f} mV)")
+    for corner in CORNERS:
+        _, trimmed = read_samples(run_folder(runs, "trim", corner) / "samples.csv")
+        spread_axis.hist(trimmed, bins=bins, histtype="step", color=COLORS[corner], lw=1.2,
+                         label=f"trimmed, {corner} (sigma {np.std(trimmed, ddof=1):.2f} mV)")
+    spread_axis.set_xlabel("VOUT (mV)")
+    spread_axis.set_ylabel("Seeds a bin")
+    spread_axis.set_title(f"Output of the {SAMPLES} seeds of mc, trimmed at 27 C and 1.8 V", fontsize=9)
+    spread_axis.legend(loc="upper right", fontsize=7)
+    spread_axis.grid(alpha=0.3)
+    return save(figure, out, "trim")
+
+
 PLOTS = {
     "startup": plot_startup,
     "load_step": plot_load_step,
@@ -315,6 +359,7 @@ PLOTS = {
     "psrr": plot_psrr,
     "noise": plot_noise,
     "mismatch": plot_mismatch,
+    "trim": plot_trim,
 }
 
 

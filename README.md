@@ -1,6 +1,6 @@
 # serldo
 
-serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.8 uA of its own at a 1 uA load at the typical corner. It is delivered as a drawn macro of 201 um by 138 um with a LEF view. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.8 uA of its own at a 1 uA load at the typical corner. Five TRIM pins move the divider's tap by 32 steps of about 1.06 mV, so that one measurement at 27 C and 1.8 V trims the output. It is delivered as a drawn macro of 275 um by 138 um with a LEF view. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
 
 The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pair drives the gate of a pfet_01v8 pass device. The Miller capacitor Cc returns through the amplifier's output-side NMOS cascode (current-buffer compensation), so the start-up is soft and a fall of VOUT pulls the gate down at once. A series RC from the gate to VIN damps the inner loop that Cc and the cascode form with the pass device, and lets the gate follow supply steps.
 
@@ -16,7 +16,8 @@ The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pai
                             │        │                      │      (1 nF + load)
   VREF ──[50 kOhm]──────────┘   ┌────┴────────┐             │
                                 │ serldo_div  │◄─── VTOP ───┘
-                                │ 2 x 300 kOhm│
+  TRIM0..4 ────────────────────►│ 2 x 300 kOhm│
+                                │ + trim      │
                                 └─────────────┘
   serldo_core = serldo_ea + serldo_div
 ```
@@ -29,36 +30,42 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 |---|---|---|---|---|
 | function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | extracted leaves |
 | vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | extracted leaves |
-| ignd | at most 6 uA | 3.77 uA | tt, 1 uA | extracted leaves |
-| startup_settle | at most 100 us | 78.3 us | ss_cold | extracted leaves |
+| ignd | at most 6 uA | 3.74 uA | tt, 1 uA | extracted leaves |
+| startup_settle | at most 100 us | 78.1 us | ss_cold | extracted leaves |
 | startup_peak | at most 1.32 V | 1.1999 V | tt | extracted leaves |
 | bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | extracted leaves (serldo_bias alone) |
-| pm | at least 45 deg | 55.4 deg | ff_hot, 1 uA | extracted leaves |
-| undershoot | at most 150 mV | 41.4 mV | ff_hot | extracted leaves |
-| vout_sigma_tt | at most 6.666 mV | 3.54 mV | tt, 40 seeds | extracted leaves |
-| vout_sigma_ss_cold | at most 6.666 mV | 3.60 mV | ss_cold, 40 seeds | extracted leaves |
-| vout_sigma_ff_hot | at most 6.666 mV | 3.48 mV | ff_hot, 40 seeds | extracted leaves |
-| model_sigma_tt | at most 6.666 mV | 3.48 mV | tt, 40 seeds | model |
-| model_sigma_ss_cold | at most 6.666 mV | 3.55 mV | ss_cold, 40 seeds | model |
-| model_sigma_ff_hot | at most 6.666 mV | 3.44 mV | ff_hot, 40 seeds | model |
-| model agreement (goals) | within 25% of `mc` | 1.6% | tt (1.6% at ss_cold, 1.4% at ff_hot) | model against extracted leaves |
-| psrr (stretch) | at least 30 dB | 33.9 dB | ss_cold, 500 uA, 10 kHz | extracted leaves |
+| pm | at least 45 deg | 55.0 deg | ff_hot, 1 uA | extracted leaves |
+| undershoot | at most 150 mV | 41.7 mV | ff_hot | extracted leaves |
+| vout_sigma_tt | at most 6.666 mV | 3.78 mV | tt, 40 seeds | extracted leaves |
+| vout_sigma_ss_cold | at most 6.666 mV | 3.84 mV | ss_cold, 40 seeds | extracted leaves |
+| vout_sigma_ff_hot | at most 6.666 mV | 3.71 mV | ff_hot, 40 seeds | extracted leaves |
+| model_sigma_tt | at most 6.666 mV | 4.00 mV | tt, 40 seeds | model |
+| model_sigma_ss_cold | at most 6.666 mV | 4.06 mV | ss_cold, 40 seeds | model |
+| model_sigma_ff_hot | at most 6.666 mV | 3.93 mV | ff_hot, 40 seeds | model |
+| model agreement (goals) | within 25% of `mc` | 6.1% | ff_hot (5.9% at tt, 5.6% at ss_cold) | model against extracted leaves |
+| psrr (stretch) | at least 30 dB | 34.2 dB | ss_cold, 500 uA, 10 kHz | extracted leaves |
 | bias_current (own row) | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot | extracted leaves (serldo_bias alone) |
 | startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | extracted leaves |
 | line_peak (own row) | at most 1.32 V | 1.226 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | extracted leaves |
-| gain_margin (own row) | at least 10 dB | 24.1 dB | ff_hot, 1 uA | extracted leaves |
-| core_gain (own row of the core) | at least 60 dB | 63.9 dB | ff_hot | extracted core, pass cell's schematic as load, IB from a current source (`signoff/core.toml`) |
+| gain_margin (own row) | at least 10 dB | 23.2 dB | ff_hot, 1 uA | extracted leaves |
+| trim_sigma (own row) | at most 1 mV | 0.313 mV | ff_hot, 40 seeds trimmed at 27 C and 1.8 V | trim bench on extracted leaves |
+| trim_sigma_goal (stretch) | at most 0.667 mV | 0.313 mV | ff_hot | trim bench on extracted leaves |
+| trim_step (own row) | at most 1.1 mV | 1.094 mV | ss_cold, code 30 to 31 | extracted leaves |
+| trim_monotonic (own row) | at least 0.5 mV | 1.033 mV | ff_hot, code 0 to 1 | extracted leaves |
+| trim_span_down (own row) | at least 16 mV | 16.75 mV | ff_hot, code 16 to 0 | extracted leaves |
+| trim_span_up (own row) | at least 16 mV | 16.14 mV | ff_hot, code 16 to 31 | extracted leaves |
+| core_gain (own row of the core) | at least 60 dB | 63.9 dB | ff_hot | extracted core, TRIM pins low, pass cell's schematic as load, IB from a current source (`signoff/core.toml`) |
 | gate_headroom (own row of the pass cell) | at least 0.35 V | 0.528 V | ss_cold, 500 uA | extracted pass cell (`signoff/pass.toml`) |
 | bias_current_ramp (own row of the bias cell) | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot | extracted bias cell (`signoff/bias.toml`) |
 | macro_vout (own row of the macro) | 1.175 V to 1.225 V | 1.1996 V | ff_hot, 100 uA | extracted macro (`signoff/macro.toml`) |
 
-Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (60 devices and 8 ports match), serldo_bias (31 devices and 3 ports), serldo_pass (7 devices and 4 ports) and the macro `serldo` (98 devices and 4 ports), whose LEF view also passes signoff's LEF check.
+Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (404 devices and 13 ports match), serldo_bias (31 devices and 3 ports), serldo_pass (7 devices and 4 ports) and the macro `serldo` (442 devices and 9 ports), whose LEF view also passes signoff's LEF check.
 
-`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves, every row was met there, with VOUT from 1.1992 V to 1.2003 V, ground current 4.51 uA at most, phase margin 54.9 deg or more, gain margin 24.3 dB or more, start-up within 71.6 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 44.8 mV at most and a bias current of 139 nA to 204 nA.
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves and before the trim was added, every row was met there, with VOUT from 1.1992 V to 1.2003 V, ground current 4.51 uA at most, phase margin 54.9 deg or more, gain margin 24.3 dB or more, start-up within 71.6 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 44.8 mV at most and a bias current of 139 nA to 204 nA.
 
-Three planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.7 deg) and an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 7.61 mV). The core's configuration catches the divider strapped one unit off its centre (`fault_divider_tap`, by LVS).
+Four planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.4 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 8.95 mV) and TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_sigma, 13.7 mV). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
 
-A supply dip below dropout with a recovery in 1 us still overshoots to 1.407 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.30 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row). Both come from the three extracted leaves and are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
+A supply dip below dropout with a recovery in 1 us still overshoots to 1.408 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.30 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row). Both come from the three extracted leaves and are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
 
 ## Set-up
 
@@ -87,30 +94,30 @@ Each block is one hand-written ngspice subcircuit under `cells/`, with the reaso
 | `serldo_bias` | VIN VSS IB | Weak-inversion beta multiplier on res_high_po with lvt PMOS mirrors and a start-up latch. IB sources 158 nA at tt. Drawn. |
 | `serldo_ea` | VIN VSS INP INN OUT CC IB | Folded cascode with a pfet_01v8_lvt pair, stacked NMOS sinks, NMOS cascodes and a PMOS cascode mirror. CC is the source of the output-side cascode. OUT is held at VIN until the amplifier's own bias flows. |
 | `serldo_pass` | VIN GATE VOUT CC | pfet_01v8 pass device (W = 160 um, L = 0.18 um), Cc (8.7 pF, cap_mim_m3_1) from VOUT to CC, and a 200 kOhm res_high_po with 2 pF of cap_mim_m3_1 in series from GATE to VIN. Drawn. |
-| `serldo_div` | VTOP FB VSS | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end. |
-| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB | Amplifier and divider, with INN on FB. Drawn. |
-| `serldo` | VIN VSS VREF VOUT | Bias, core and pass device, with VTOP on VOUT. Drawn as a macro of the three leaves. |
+| `serldo_div` | VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end, with a trim string of 32 steps of 269.6 Ohm between the legs (each step eight 0.69 um units in parallel), a binary tree of nfet_01v8_lvt switches that takes FB from one of 32 nodes, and the pins' inverters. All pins low select the middle node. |
+| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | Amplifier and divider, with INN on FB. Drawn. |
+| `serldo` | VIN VSS VREF VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | Bias, core and pass device, with VTOP on VOUT. Drawn as a macro of the three leaves. |
 
 No schematic carries wire loads, because every leaf is simulated from its extraction. The devices were sized from the gm/ID tables that `make gmid` writes to `build/gmid/` (nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, L from 0.15 um to 20 um).
 
 ## Layout
 
-Every leaf is drawn by its own gdstk script under `layout/`, and `make gds` writes them to `build/gds/`. The drawing primitives are in `layout/draw.py`: the kit's rules, rectangles, labels, contacts and vias, a MOS column (one device, a series stack, or parallel fingers), resistor units of 0.69 um and 0.35 um, a MIM unit, tap rings, and the met2 stubs, met3 tracks and met4 trunks that wire a block. Each block's script holds only its placement table and its wires. Every pin of a device reaches its net by a met2 stub to a met3 track in the channel beside its row, and the tracks of one net meet on a met4 trunk.
+Every leaf is drawn by its own gdstk script under `layout/`, and `make gds` writes them to `build/gds/`. The drawing primitives are in `layout/draw.py`: the kit's rules, rectangles, labels, contacts and vias, a MOS column (one device, a series stack, or parallel fingers), two-gate switch strips on shared gate lines, resistor units of 0.69 um and 0.35 um, a MIM unit, tap rings, and the met2 stubs, met3 tracks and met4 trunks that wire a block. Each block's script holds only its placement table and its wires. Every pin of a device reaches its net by a met2 stub to a met3 track in the channel beside its row, and the tracks of one net meet on a met4 trunk.
 
 | Cell | Size | Configuration | Arrangement |
 |---|---|---|---|
-| `serldo_core` | 101 um by 113 um (11,382 um2) | `signoff/core.toml` | see below |
+| `serldo_core` | 174.9 um by 112.7 um (19,706 um2) | `signoff/core.toml` | see below |
 | `serldo_bias` | 24.5 um by 126.5 um (3,101 um2) | `signoff/bias.toml` | Four 0.35 um by 120 um legs side by side with a dummy at each side, in a p-tap ring. XM1 in the middle of a three-by-three grid of its eight XM2 units, with dummies at the row ends, so that both centroids coincide. The eight start-up copies in rows of their own with dummies. The lvt mirror as 2/8 halves, XM3 XM4 XM5 over XM5 XM4 XM3 with dummies, and the latch row above it, in an n-well with its ring. |
 | `serldo_pass` | 68.6 um by 103.4 um (7,093 um2) | `signoff/pass.toml` | The pass device as 16 fingers of 10/0.18 in an n-well on VIN with its ring, sources and drains strapped in 4.5 um of met2. Cc as four 33 um by 33 um MIM units on one VOUT plate. The snubber's 32 um MIM over its resistor, sixteen 0.69 um by 26.25 um units in series in an n-well at VIN. |
-| `serldo` | 201 um by 138 um (27,766 um2) | `signoff/macro.toml` | The three leaves as references, bias, core and pass from left to right, described below |
+| `serldo` | 275.0 um by 138.1 um (37,965 um2) | `signoff/macro.toml` | The three leaves as references, bias, core and pass from left to right, described below |
 
 ![serldo macro layout](doc/img/serldo.png)
 
-The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the pin) and under a VIN rail in met3, which met2 risers join to the rings of the bias and the core and which the pass's own VIN strap runs into. The core's met4 trunks for IB, OUT and CC rise through the VIN rail to met3 rows above it. IB runs across to the bias, and OUT (GATE) and CC drop in met4 through the 4 um gap between the core and the pass to the pass's ports. VTOP is joined to VOUT at the pass device's drain strap by its own sense wire, so the divider senses VOUT where the output current leaves the pass device. The pins are at the edges: VIN along the top, VSS along the bottom under the bias and the core, VOUT along the bottom under the Cc plate, and VREF at the top, straight above the core's INP trunk.
+The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the pin) and under a VIN rail in met3, which met2 risers join to the rings of the bias and the core and which the pass's own VIN strap runs into. The core's met4 trunks for IB, OUT and CC rise through the VIN rail to met3 rows above it. IB runs across to the bias, and OUT (GATE) and CC drop in met4 through the 4 um gap between the core and the pass to the pass's ports. VTOP is joined to VOUT at the pass device's drain strap by its own sense wire, so the divider senses VOUT where the output current leaves the pass device. The pins are at the edges: VIN along the top, VSS along the bottom under the bias and the core, VOUT along the bottom under the Cc plate, VREF at the top, straight above the core's INP trunk, and TRIM0 to TRIM4 at the top above the core's trim block.
 
-`layout/serldo.py` also writes the LEF view (`lef/serldo.lef`, CLASS BLOCK, committed and checked against the one just built by `make gds`). Its pins are VIN and VOUT (met3, USE POWER), VSS (met3, USE GROUND) and VREF (met4, USE ANALOG), and every leaf's metal on li1 to met4, and every macro wire that is not a pin, is under an obstruction. `make lef` copies a newly built view over the committed one.
+`layout/serldo.py` also writes the LEF view (`lef/serldo.lef`, CLASS BLOCK, committed and checked against the one just built by `make gds`). Its pins are VIN and VOUT (met3, USE POWER), VSS (met3, USE GROUND), VREF (met4, USE ANALOG) and TRIM0 to TRIM4 (met4, USE SIGNAL), and every leaf's metal on li1 to met4, and every macro wire that is not a pin, is under an obstruction. `make lef` copies a newly built view over the committed one.
 
-`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (98 devices and 4 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`. In the macro's flat extraction the wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC and 97 fF on IB.
+`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (442 devices and 9 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`. In the macro's flat extraction the wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC and 107 fF on IB.
 
 ### The core
 
@@ -122,8 +129,10 @@ The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the
 | NMOS sinks and bias units | One row of stacked 2.5/20 units sharing the IB gate, P A B B R and A A B Q with a p-tap column between the halves, dummies at both ends (A and B are the CC and fold sinks, R is MN0, P is MN1 and Q is MN3) |
 | PMOS cascode mirror | Common centroid A B B A of the lvt 5/20 halves, a dummy at each end |
 | Divider | Sixteen 0.69 um by 78.4 um units alternating T B B T between the legs, a dummy at each end, in a p-tap ring |
+| Trim string | 256 units of 0.69 um by 3.46 um in one field of eight rows, four steps of eight units a row, an end dummy at each end of every row. The steps run down the first column of steps, up the second, down the third and up the fourth, and neighbouring steps share one met1 plate across their heads, so a joint adds well under 1 Ohm to a 269.6 Ohm step. In the trim block's own p-tap ring, left of the divider |
+| Tap select | Each level of the tree is a column of two-gate strips (input, gate, output, gate, input) on two long vertical gate lines, under lvtn. Codes 0 to 15 are selected left of the string and 16 to 31 right of it, and the last level sits near the top so that FB's route stays short. The five pin inverters sit above the divider, and the gate lines and pins run to the core's top edge in met4 |
 
-`make layout-png` draws both pictures with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell's schematic as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT and 153 fF to the tail, most of it the pair's well (`signoff extract signoff/core.toml`).
+`make layout-png` draws both pictures with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell's schematic as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT, 38.9 fF to FB and 153 fF to the tail, most of it the pair's well (`signoff extract signoff/core.toml`).
 
 ### The leaves alone
 
@@ -140,11 +149,15 @@ The extracted leaves are flat, so benches of the regulator probe only the leaves
 
 The model (`model/`, run by signoff as the command bench `model`) measures the amplifier's input-referred offset by the open-loop ramp method. For each of the 40 seeds of `mc` it writes a copy of signoff's header with mismatch on and that seed, instances serldo_bias, serldo_core and serldo_pass as `serldo` does, holds VOUT at 1.20 V with the 100 uA load on it, reads the divider's tap with FB undriven, and then ramps INP up and FB down through 1 kOhm each, up and back, at 1 mV/ms. The offset is where the holding source's current passes through zero, averaged over the two directions, and sigma(Vos) = m sigma(t). Nominal ramps without mismatch at the corner's supply and at 1.6 V and 1.95 V, and at 1 uA, 100 uA and 500 uA, give the systematic terms. The model prints every term, the systematic total and the output sigma (`model.sigma_out_mv`), and writes each seed's predicted output to `samples.csv` in its run folder. It runs four ngspice processes at a time, each in its own folder, and stops with an error when a run fails, a ramp has no crossing, or every seed gives the same crossing.
 
+The model also predicts the trimmed output sigma as the root-sum-square of four terms: rounding to a step (the step over sqrt(12)), the trim units' own mismatch over the codes moved (from the kit's mismatch coefficients of res_high_po), the procedure's fixed step against the true one, and the drift of each seed's output between the trim's conditions (27 C, 1.8 V) and the corner's own. It reads the step from the divider's tap at codes 16 and 17 without mismatch, and it ramps the 40 seeds again at 27 C and 1.8 V, with a header copy in which only the temperature and supply differ, at every corner but tt, where the two conditions are the same.
+
 | File | Contents |
 |---|---|
 | `model/crossing.py` | Reading a ramp's waveform and finding its two crossings |
-| `model/decks.py` | The mismatch copy of the header and the ramp deck |
-| `model/budget.py` | The pool of ramps and the budget's equations |
+| `model/decks.py` | The mismatch and conditions copies of the header, the ramp deck and the tap deck |
+| `model/budget.py` | The pool of ramps and the budget's equations, with the trim's terms |
+| `model/trim.py` | The trim procedure, run by signoff as the command bench `trim` |
+| `model/runner.py` | One ngspice run in its own folder, with its figures read back |
 | `model/compare.py` | The model against `mc` seed by seed (`make model-compare`, after `make signoff`) |
 
 ## Testbenches
@@ -172,6 +185,7 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `pass_gate` | The pass cell alone: the V(GATE) at which it carries 500 uA at VIN 1.6 V and VOUT 1.2 V, from a DC sweep of GATE |
 | `macro` | The macro alone: VOUT and the ground current at the end of a transient, probed only at the macro's ports |
 | `model` | Command bench: the error-budget model above |
+| `trim` | Command bench: the trim procedure on the 40 seeds of `mc` (each measured at 27 C and 1.8 V with the middle code, trimmed, and measured again at the corner's own temperature and supply), and every code without mismatch for the step, range and monotonicity; at most four ngspice processes at once |
 | `noise` | Diagnostic: output noise density at 1 kHz and 10 kHz and its integral from 10 Hz to 100 kHz, an estimate from `.noise`, with the bench's own resistors noiseless |
 
 `make review` repeats the runs recorded in `doc/design_review.rst`, `make crossings` runs the benches at the corner crossings (`tests/cases/serldo_crossings.toml`), and `make datasheet` runs the benches behind the datasheet's plots and draws them (`tools/datasheet_plots.py`), all outside CI. Design failures met on the way are in `doc/failures/`, and attempts at rows that are still unmet are in `doc/attempts/`.
