@@ -275,6 +275,8 @@ The divider gained a 32-code trim in the core: a string of 32 steps of 269.6 Ohm
 
 With its pins low the trim leaves every row met. The divider's current falls from 2.000 uA to 1.971 uA, since the string adds 8.6 kOhm to the legs' 600 kOhm, and the switches add no error because they carry no DC current. At ss_cold and VIN 1.6 V an lvt switch of 1/0.15 is 2.9 kOhm with its tap at 0.6 V, 14 kOhm for the five levels beside the divider's 152 kOhm at FB, and the extracted wiring on FB is 38.9 fF. An nfet_01v8 switch of that size would be 6.3 kOhm there, and 530 kOhm at VIN 1.35 V on the way up, where the lvt switch is 73 kOhm. The ``mc`` spread moved because the trim's 256 units, 62 switches and 10 inverter devices join the core's devices in Magic's order, so each seed draws other values. Forty seeds give a sigma within about 11% of the true one, and the change is within that. The model still follows ``mc`` seed by seed (correlation 0.9998 or more), and it now lies above ``mc`` because its root-sum-square takes the amplifier and divider terms as uncorrelated, while these 40 seeds draw them with a sample correlation of -0.22 to -0.24.
 
+``make crossings`` with the trim's pins low met every row at the six crossings: VOUT 1.1993 V to 1.2003 V, ground current 4.48 uA at most, phase margin 54.6 deg or more (ff hot at 1.6 V, 1 uA), gain margin 23.4 dB or more, start-up within 71.4 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 45.0 mV at most and a bias current of 139 nA to 204 nA with no start-up delay.
+
 The ``trim`` bench found the step, the range and the trimmed accuracy at each corner. The steps run from 1.033 mV to 1.094 mV over the codes and corners, and the range is -16.75 mV to +16.14 mV at its narrowest, at ff_hot. The trimmed sigma is 0.287 mV at tt, 0.280 mV at ss_cold and 0.313 mV at ff_hot, against 1 mV (and the goal's 0.667 mV), and the model predicts 0.306 mV, 0.341 mV and 0.331 mV. The drift between the trim's 27 C and 1.8 V and the corner's own conditions, which the review left to this bench, is 0.146 mV at ss_cold and 0.124 mV at ff_hot by the model. ``fault_trim_bit_order`` (TRIM0 and TRIM4 exchanged in the schematic and the layout script) is caught by trim_sigma at 13.74 mV at tt (13.13 mV to 13.74 mV over the corners), against the review's estimate near 10 mV.
 
 The first string was drawn in 5.73 um units, as the plan had it. Its step was 1.6% larger at ss_cold than at tt, because the kit widens every res_high_po body by 0.011 um at ss, which is 1.6% of the legs' 0.69 um units and 0.2% of a 5.73 um one. Its largest step then reached 1.109 mV at ss_cold, and by hand the 15 steps up at ff_hot would have come to about 15.85 mV. Eight 0.69 um units in parallel track the legs, and the step then moves by less than 0.5% over the corners (``doc/failures/trim-wide-unit-corner-drift.md``). A step grows as VOUT squared, which the first sizing missed (``doc/failures/trim-step-grows-with-code.md``).

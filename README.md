@@ -61,7 +61,7 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 
 Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (404 devices and 13 ports match), serldo_bias (31 devices and 3 ports), serldo_pass (7 devices and 4 ports) and the macro `serldo` (442 devices and 9 ports), whose LEF view also passes signoff's LEF check.
 
-`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves and before the trim was added, every row was met there, with VOUT from 1.1992 V to 1.2003 V, ground current 4.51 uA at most, phase margin 54.9 deg or more, gain margin 24.3 dB or more, start-up within 71.6 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 44.8 mV at most and a bias current of 139 nA to 204 nA.
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves and the trim's pins low, every row was met there, with VOUT from 1.1993 V to 1.2003 V, ground current 4.48 uA at most, phase margin 54.6 deg or more, gain margin 23.4 dB or more, start-up within 71.4 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 45.0 mV at most and a bias current of 139 nA to 204 nA.
 
 Four planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.4 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 8.95 mV) and TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_sigma, 13.7 mV). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
 
