@@ -121,11 +121,10 @@ def tap_at_code(code, header, netlist_path, root, vin):
     folder = root / f"tap_code_{code:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
-    pins = " ".join("vin" if level else "0" for level in trim.pin_levels(code))
     settings = decks.RampSettings(vin=vin, iload=NOMINAL_LOAD_A, start_v=TAP_INP_V, peak_v=TAP_INP_V,
                                   ramp_s=1, step_s=1)
-    figures = runner.run_deck(folder, "tap", decks.tap_deck("header.spice", netlist_path, settings, pins),
-                              ("tap_ratio", "ib_na"))
+    deck = decks.tap_deck("header.spice", netlist_path, settings, trim.pin_nets(code))
+    figures = runner.run_deck(folder, "tap", deck, ("tap_ratio", "ib_na"))
     return figures["tap_ratio"]
 
 

@@ -114,8 +114,7 @@ Rfb fb_src fb {{rfb}}
 """
 
 
-TAP_READ = f"""* divider tap with FB undriven and INP at the reference, as in the closed loop
-tran 1u {SETTLE_S:g}
+TAP_READ = f"""tran 1u {SETTLE_S:g}
 let last = length(fb) - 1
 let tap = v(fb)[last] / v(vout)[last]
 let ib = i(vib)[last] * 1e9
@@ -137,6 +136,7 @@ save fb vout i(vib)
 alterparam drive_on=1
 reset
 
+* divider tap with FB undriven and INP held off the reference
 {TAP_READ}.endc
 .end
 """
@@ -149,6 +149,7 @@ def ramp_deck(header_path, netlist_path, settings, ramp_file):
 set num_threads=1
 save fb vout i(vhold) i(vib) inp_src fb_src
 
+* divider tap with FB undriven and INP at the reference, as in the closed loop
 {TAP_READ}
 * ramp with FB driven; mismatch is kept across alterparam and reset
 alterparam rfb={DRIVE_OHMS:g}

@@ -44,9 +44,14 @@ def pin_levels(code):
     return levels
 
 
+def pin_nets(code):
+    """Nets that tie TRIM0 to TRIM4 high (vin) or low (0) for a code, as an instance's port list."""
+    return " ".join("vin" if level else "0" for level in pin_levels(code))
+
+
 def output_deck(header_path, netlist_path, serldo_path, code):
     """The regulator as mc runs it, with its TRIM pins tied to VIN or VSS for one code."""
-    pins = " ".join("vin" if level else "0" for level in pin_levels(code))
+    pins = pin_nets(code)
     return f"""serldo output at one trim code
 .include {header_path}
 .include {netlist_path}
