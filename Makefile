@@ -18,6 +18,7 @@ gds:
 	python3 layout/serldo_core.py --out build/gds/serldo_core.gds
 	python3 layout/serldo_bias.py --out build/gds/serldo_bias.gds
 	python3 layout/serldo_pass.py --out build/gds/serldo_pass.gds
+	python3 layout/serldo_pg.py --out build/gds/serldo_pg.gds
 	python3 layout/serldo.py --out build/gds/serldo.gds --lef build/lef/serldo.lef
 
 # refresh the committed LEF view after the macro changes
@@ -36,8 +37,10 @@ test:
 # sign-off of every configuration
 signoff: gmid gds
 	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
+		echo "make: $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 # continuous integration
@@ -61,7 +64,7 @@ review: gds
 CROSSINGS := ff_hot_lowv,ss_hot,ff_cold,ss_cold_rclow,ff_hot_rchigh,tt_rchigh
 crossings: gds
 	mkdir -p build/crossings
-	for bench in reg startup loop step bias line; do \
+	for bench in reg startup loop step bias line pg; do \
 		signoff sim tests/cases/serldo_crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.txt; \
 	done
 
@@ -76,6 +79,7 @@ datasheet: gds layout-png
 	signoff sim signoff/serldo.toml model --corner tt
 	signoff sim signoff/serldo.toml noise --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4
 	signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot
+	signoff sim signoff/serldo.toml pg --corner tt,ss_cold,ff_hot --at iload=5e-4 --at tramp=1e-5,1e-3
 	python3 tools/datasheet_plots.py build/signoff --out doc/img
 
 # the model against mc seed by seed, from the last signoff run of the regulator, outside CI

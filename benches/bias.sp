@@ -11,12 +11,15 @@ Vsupply supply 0 PWL(0 0 {tramp} {vdd})
 Rsource supply vin 10
 Cdecouple vin 0 5p
 
-Xbias vin 0 ib serldo_bias
+Xbias vin 0 ib ibpg serldo_bias
 
 * load IB with the amplifier's input diode
 Vib ib diode 0
 XMN0A diode diode mid 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMN0B mid diode 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* load IBPG with the power-good comparator's input diode
+XMBPG ibpg ibpg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Vout vout 0 1.2
 
 .include $ROOT/cells/serldo_pass.spice
 * TRIM0 to TRIM4 tied to VSS, the middle code
-Xcore vin 0 inp fb vout gate cc ib 0 0 0 0 0 serldo_core
+Xcore vin 0 inp fb vout gate cc ib 0 0 0 0 0 sense serldo_core
 Xpass vin gate vout cc serldo_pass
 
 .control

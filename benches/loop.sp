@@ -11,11 +11,13 @@ Rref vref_src vref 50k
 .include $ROOT/cells/serldo_core.spice
 
 * blocks in the order of serldo, with a probe at each break
-Xbias vin 0 ib_bias serldo_bias
+Xbias vin 0 ib_bias ibpg serldo_bias
 Vib ib_bias ib 0
 * TRIM0 to TRIM4 tied to VSS, the middle code
-Xcore vin 0 vref fb vtop out cc ib 0 0 0 0 0 serldo_core
+Xcore vin 0 vref fb vtop out cc ib 0 0 0 0 0 sense serldo_core
 Xpass vin gate vout cc serldo_pass
+Xpg vin 0 vref sense ibpg pg serldo_pg
+Cpg pg 0 1p
 Vgate gate out DC 0 AC {vgate}
 Igate 0 out DC 0 AC {igate}
 Vtop vtop vout DC 0 AC {vtop}

@@ -13,7 +13,10 @@ Vgnd vss 0 0
 .include $ROOT/cells/serldo_core.spice
 .include $ROOT/cells/serldo.spice
 * TRIM0 to TRIM4 tied to VSS, the middle code
-Xdut vin vss vref vout vss vss vss vss vss serldo
+Xdut vin vss vref vout vss vss vss vss vss pg serldo
+
+* power-good into its 1 pF
+Cpg pg 0 1p
 
 * domain load
 Cload vout 0 1n

@@ -13,11 +13,13 @@ Rref vref_src vref 50k noisy=0
 .include $ROOT/cells/serldo_core.spice
 
 * place the blocks in the order of serldo, with IB read through Vib
-Xbias vin 0 ib_bias serldo_bias
+Xbias vin 0 ib_bias ibpg serldo_bias
 Vib ib_bias ib 0
 * TRIM0 to TRIM4 tied to VSS, the middle code
-Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 serldo_core
+Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 sense serldo_core
 Xpass vin gate vout cc serldo_pass
+Xpg vin 0 vref sense ibpg pg serldo_pg
+Cpg pg 0 1p
 
 * load the domain
 Cload vout 0 1n

@@ -16,7 +16,10 @@ Rref vref_src vref 50k
 .include $ROOT/cells/serldo_core.spice
 .include $ROOT/cells/serldo.spice
 * TRIM0 to TRIM4 tied to VSS, the middle code
-Xdut vin 0 vref vout 0 0 0 0 0 serldo
+Xdut vin 0 vref vout 0 0 0 0 0 pg serldo
+
+* power-good into its 1 pF
+Cpg pg 0 1p
 
 * domain load
 Cload vout 0 1n

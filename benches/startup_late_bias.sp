@@ -14,9 +14,12 @@ Rref vref_src vref 50k
 
 * An ideal current stands in for serldo_bias here, so that its arrival time can be forced.
 Ibias vin ib PWL(0 0 {tlate} 0 {tlate + 1u} 150n)
+Ibiaspg vin ibpg PWL(0 0 {tlate} 0 {tlate + 1u} 75n)
 * TRIM0 to TRIM4 tied to VSS, the middle code
-Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 serldo_core
+Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 sense serldo_core
 Xpass vin gate vout cc serldo_pass
+Xpg vin 0 vref sense ibpg pg serldo_pg
+Cpg pg 0 1p
 
 * domain load
 Cload vout 0 1n

@@ -1,5 +1,5 @@
 * serldo bias current reference
-.subckt serldo_bias VIN VSS IB
+.subckt serldo_bias VIN VSS IB IBPG
 
 * beta multiplier
 * W/L = 1 keeps the pair in weak inversion at 160 nA, L = 2 um for matching
@@ -25,6 +25,8 @@ XM4 nbias pbias VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8
 * output
 * same as XM3, so IB is a 1:1 copy
 XM5 IB pbias VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one 2/8 half of XM3, so the power-good comparator gets half of IB
+XM6 IBPG pbias VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up latch
 * L = 20 um limits the pull-up to 0.6 uA to 1.6 uA, about what the eight copies below

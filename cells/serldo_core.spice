@@ -1,6 +1,6 @@
 * serldo amplifier and divider core
 
-.subckt serldo_core VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt serldo_core VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE
 Xea VIN VSS INP FB OUT CC IB serldo_ea
-Xdiv VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 serldo_div
+Xdiv VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE serldo_div
 .ends serldo_core

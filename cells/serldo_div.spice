@@ -1,6 +1,6 @@
 * serldo feedback divider with its 32-code trim
 
-.subckt serldo_div VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt serldo_div VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE
 
 * eight 37.5 kOhm units a leg, 433 um2 a leg for a 0.8 mV output sigma
 XRT1 VTOP t1 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
@@ -9,8 +9,9 @@ XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRT6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
-XRT7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
-XRT8 t7 r0 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XRT7 t6 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+* SENSE, one unit above the trim string, is 0.569 of VTOP, the power-good tap
+XRT8 SENSE r0 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRB1 r32 b1 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRB2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 XRB3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4

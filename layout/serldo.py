@@ -8,13 +8,14 @@ import gdstk
 import serldo_bias
 import serldo_core
 import serldo_pass
+import serldo_pg
 from draw import LAYER, LAYER_NAMES, LEF_LAYERS, Drawing, layer_extents, port_boxes, write_gds, write_lef
 
 RAIL = 3000            # VIN rail, and the VSS pin's met3
 VSS_RAIL = 2000        # met1 under 3 um, to keep clear of the wide-metal spacing
 ROW = 600              # met3 rows above the core
 ROW_PITCH = 1200
-CELL_GAP = 3000        # between the bias and the core
+CELL_GAP = 3000        # between the monitor and the bias, and between the bias and the core
 ROUTE_GAP = 4000       # between the core and the pass, for the GATE and CC drops
 RISER = 300            # met2 risers from a leaf's ring to a rail
 
@@ -52,23 +53,25 @@ def clear_spots(cell, origin, layer, x0, x1, y0, y1, count, keep=500):
 
 
 def build():
-    bias, core, passing = serldo_bias.build(), serldo_core.build(), serldo_pass.build()
+    bias, core, passing, monitor = serldo_bias.build(), serldo_core.build(), serldo_pass.build(), serldo_pg.build()
     d = Drawing("serldo")
 
-    # placement: bias, core and pass in a row above the VSS rail
-    bias_box, core_box, pass_box = box_of(bias), box_of(core), box_of(passing)
+    # placement: monitor, bias, core and pass in a row above the VSS rail
+    bias_box, core_box, pass_box, pg_box = box_of(bias), box_of(core), box_of(passing), box_of(monitor)
     vss_top = VSS_RAIL
     bias_vss = min(port_boxes(bias, "VSS"), key=lambda b: b[2])
     core_vss = min(port_boxes(core, "VSS"), key=lambda b: b[2])
-    bias_at = (-bias_box[0], vss_top - 150 - bias_vss[2])
+    pg_vss = min(port_boxes(monitor, "VSS"), key=lambda b: b[2])
+    pg_at = (-pg_box[0], vss_top - 150 - pg_vss[2])
+    bias_at = (pg_at[0] + pg_box[2] + CELL_GAP - bias_box[0], vss_top - 150 - bias_vss[2])
     core_at = (bias_at[0] + bias_box[2] + CELL_GAP - core_box[0], vss_top - 150 - core_vss[2])
     pass_at = (core_at[0] + core_box[2] + ROUTE_GAP - pass_box[0], core_at[1] + core_box[1] - pass_box[1])
-    for cell, at in ((bias, bias_at), (core, core_at), (passing, pass_at)):
+    for cell, at in ((monitor, pg_at), (bias, bias_at), (core, core_at), (passing, pass_at)):
         d.cell.add(gdstk.Reference(cell, (at[0] / 1000, at[1] / 1000)))
     right = pass_at[0] + pass_box[2]
     core_right = core_at[0] + core_box[2]
 
-    # VSS rail under the bias and the core, met1 onto their rings and met3 for the pin
+    # VSS rail under the monitor, the bias and the core, met1 onto their rings and met3 for the pin
     d.rect("met1", 0, 0, core_right, vss_top)
     vss_pin = d.rect("met3", 0, 0, core_right, vss_top - 400)
     for x in range(1000, core_right - 500, 4000):
@@ -76,13 +79,13 @@ def build():
         d.via2(x, 800)
 
     # VIN rail above every leaf
-    tops = [bias_at[1] + bias_box[3], core_at[1] + core_box[3], pass_at[1] + pass_box[3]]
+    tops = [pg_at[1] + pg_box[3], bias_at[1] + bias_box[3], core_at[1] + core_box[3], pass_at[1] + pass_box[3]]
     vin_y0 = max(tops) + 900
     vin_pin = d.rect("met3", 0, vin_y0, right, vin_y0 + RAIL)
     vin_mid = vin_y0 + RAIL // 2
 
-    # VIN from the rings of the bias and the core, by met2 risers
-    for cell, at in ((bias, bias_at), (core, core_at)):
+    # VIN from the rings of the monitor, the bias and the core, by met2 risers
+    for cell, at in ((monitor, pg_at), (bias, bias_at), (core, core_at)):
         ring = max(port_boxes(cell, "VIN"), key=lambda b: b[3] - b[1])
         ring = shifted(tuple(ring[1:]), *at)
         ring_y = (ring[1] + ring[3]) // 2
@@ -97,8 +100,9 @@ def build():
     d.rect("met3", pass_vin[0], pass_vin[1], pass_vin[2], vin_y0 + 100)
 
     # rows above the VIN rail, one a net
-    row_y = {net: vin_y0 + RAIL + 900 + number * ROW_PITCH for number, net in enumerate(("IB", "OUT", "CC", "sense"))}
-    top = row_y["sense"] + ROW // 2 + 1200
+    nets = ("IB", "OUT", "CC", "sense", "IBPG", "SENSE", "REF")
+    row_y = {net: vin_y0 + RAIL + 900 + number * ROW_PITCH for number, net in enumerate(nets)}
+    top = row_y[nets[-1]] + ROW // 2 + 1200
 
     def row(net, x0, x1):
         y = row_y[net]
@@ -154,6 +158,24 @@ def build():
     # VREF straight up from the INP trunk to the top edge
     vref_pin = d.rect("met4", trunks["INP"][0], trunks["INP"][3] - 200, trunks["INP"][2], top)
 
+    # monitor: its bias copy from the bias, SENSE from the core and REF from VREF, each on a row
+    sources = {"IBPG": port(bias, "IBPG", bias_at), "SENSE": port(core, "SENSE", core_at), "REF": vref_pin}
+    inputs = {"IBPG": "IB", "SENSE": "SENSE", "REF": "REF"}
+    for net, source in sources.items():
+        source_x = (source[0] + source[2]) // 2
+        target = port(monitor, inputs[net], pg_at)
+        target_x = (target[0] + target[2]) // 2
+        if net != "REF":
+            riser(source_x, source[3] - 200, row_y[net] + 200)
+        d.via3(source_x, row_y[net])
+        row(net, target_x, source_x)
+        d.via3(target_x, row_y[net])
+        riser(target_x, target[3] - 200, row_y[net] + 200)
+
+    # PG straight up to the top edge
+    pg_port = port(monitor, "PG", pg_at)
+    pg_pin = d.rect("met4", pg_port[0], pg_port[3] - 200, pg_port[2], top)
+
     # trim pins straight up from the core's top edge
     trim_pins = []
     for net in serldo_core.TRIM_PINS:
@@ -167,10 +189,11 @@ def build():
     # pins at the edges
     pins = [("VIN", "INOUT", "POWER", "met3", vin_pin), ("VSS", "INOUT", "GROUND", "met3", vss_pin),
             ("VREF", "INPUT", "ANALOG", "met4", vref_pin), ("VOUT", "INOUT", "POWER", "met3", vout_pin)] + trim_pins
+    pins.append(("PG", "OUTPUT", "SIGNAL", "met4", pg_pin))
     for net, _, _, layer, box in pins:
         d.label(layer, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2, net)
     size = (right, top)
-    return d.cell, [(bias, bias_at), (core, core_at), (passing, pass_at)], pins, size
+    return d.cell, [(monitor, pg_at), (bias, bias_at), (core, core_at), (passing, pass_at)], pins, size
 
 
 def obstructions(cell, placed, pins):

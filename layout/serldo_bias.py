@@ -3,8 +3,8 @@
 
 import argparse
 
-from draw import (NWELL_TAP, TAP, Drawing, Slot, Wiring, draw_resistor, draw_resistor_implants, draw_row, drop, joint,
-                  place_row, ring_beside, ring_tap, tie, write_gds)
+from draw import (NWELL_TAP, TAP, TRACK, Drawing, Slot, Wiring, draw_resistor, draw_resistor_implants, draw_row, drop,
+                  joint, place_row, ring_beside, ring_tap, tie, write_gds)
 
 
 # device slots
@@ -111,7 +111,7 @@ def build():
         tie(d, row[-1], "R", reach=col_x1 + TAP // 2)
     tie(d, n7[2], "R", reach=col_x1 + TAP // 2)
 
-    # interleave the mirror halves across two rows, A B C over C B A
+    # interleave the mirror halves across two rows, A B C over C B A, with the IBPG half at the upper row's end
     well_x0 = res_ring[2] + 1000 + NWELL_TAP + TAP
     well_x1 = well_x0 + 14840
     prow_x0 = well_x0 + 600
@@ -120,7 +120,7 @@ def build():
           p_dummy("dummy_p1r", "R")]
     p2 = [p_dummy("dummy_p2l", "L"), p_unit("xm5b", "VIN", "IB", share=True),
           p_unit("xm4b", "VIN", "nbias", share=True), p_unit("xm3b", "VIN", "pbias", head="R"),
-          p_dummy("dummy_p2r", "R")]
+          p_unit("xm6", "VIN", "IBPG", head="R")]
 
     # add the capacitor on start, the copy that sets running, the limiter and the switch
     p3 = [Slot("xmc1", 1000, [2000], "start", "VIN", "VIN", head="R"),
@@ -154,7 +154,7 @@ def build():
         drop(d, slot.pins["bottom"], strip1[0] + 205)
     for row in (p1, p2):
         tie(d, row[0], "L", reach=well_x0 - TAP // 2)
-        tie(d, row[-1], "R", reach=well_x1 + TAP // 2)
+    tie(d, p1[-1], "R", reach=well_x1 + TAP // 2)
     for slot in p3[1:3]:
         drop(d, slot.pins["top"], strip2[0] + 205)
     tie(d, p3[0], "L", reach=well_x0 - TAP // 2)
@@ -183,7 +183,7 @@ def build():
     wires += [(slot, "bottom", "cm") for slot in p1[1:-1]]
     wires += [(p1[3], "headR", "cm")]
     wires += [(slot, "top", "cp") for slot in p2[1:-1]]
-    wires += [(p2[3], "headR", "cp")]
+    wires += [(p2[3], "headR", "cp"), (p2[4], "headR", "cp")]
     wires += [(p3[1], "bottom", "cp"), (p3[3], "bottom", "cp")]
     wires += [(slot, "headR", "cp") for slot in p3]
     for slot, pin, channel in wires:
@@ -219,8 +219,22 @@ def build():
     ib_box = d.rect("met4", ib_x - 600, ib_trunk[1], ib_x + 600, ib_trunk[3])
     wiring.draw_tracks()
 
+    # take IBPG from the drain of XM6 up to the cell's top edge, between the running and IB trunks
+    top = round(d.cell.bounding_box()[1][1] * 1000)
+    ibpg_pin = p2[4].pins["top"]
+    ibpg_x = (trunks["running"][2] + ib_box[0]) // 2 // 10 * 10
+    ibpg_y = (ibpg_pin[1] + ibpg_pin[3]) // 2
+    assert ibpg_pin[0] <= ibpg_x - 150 and ibpg_x + 150 <= ibpg_pin[2], "IBPG's via is off the drain of XM6"
+    d.via1(ibpg_x, ibpg_y)
+    d.via2(ibpg_x, ibpg_y)
+    d.via3(ibpg_x, ibpg_y)
+    # Stretch the met3 between the stacked via2 and via3: their pads alone hold 0.16 um2, under the 0.24 um2 minimum.
+    d.rect("met3", ibpg_x - 200, ibpg_y - 350, ibpg_x + 200, ibpg_y + 350)
+    d.rect("met4", ibpg_x - TRACK // 2, ibpg_y - 200, ibpg_x + TRACK // 2, top)
+
     # label the ports, and start and running for the benches' nodesets
     d.label("met4", ib_x, (ib_box[1] + ib_box[3]) // 2, "IB")
+    d.label("met4", ibpg_x, top - 500, "IBPG")
     d.label("met1", (nring[0] + nring[2]) // 2, nring[1] + 205, "VSS")
     d.label("met1", (well[0] + well[2]) // 2, well[3] - 205, "VIN")
     for net in ("start", "running"):

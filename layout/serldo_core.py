@@ -565,6 +565,19 @@ def build():
         d.via3(x, y)
         d.rect("met4", x - TRACK // 2, y - 200, x + TRACK // 2, top)
         d.label("met4", x, top - 500, pin)
+
+    # take SENSE in met4 from the link of XRT7 and XRT8 at the legs' bottom up to the core's top edge
+    # It rises midway between TRIM4's pin and FB's riser, and meets FB only where FB's met2 crosses the divider.
+    sense_pad = pads[16][bottom_end]
+    sense_x = (pin_x[-1] + fb_x) // 2 // 10 * 10
+    sense_y = sense_pad[1] + 1000
+    d.rect("met2", (sense_pad[0] + sense_pad[2]) // 2, sense_y - 160, sense_x, sense_y + 160)
+    d.via2(sense_x, sense_y)
+    d.via3(sense_x, sense_y)
+    # Stretch the met3 between the stacked via2 and via3: their pads alone hold 0.16 um2, under the 0.24 um2 minimum.
+    d.rect("met3", sense_x - 200, sense_y - 350, sense_x + 200, sense_y + 350)
+    d.rect("met4", sense_x - TRACK // 2, sense_y - 200, sense_x + TRACK // 2, top)
+    d.label("met4", sense_x, top - 500, "SENSE")
     return d.cell
 
 

@@ -6,13 +6,13 @@ MACRO serldo
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN serldo 0 0 ;
-  SIZE 275.010 BY 138.050 ;
+  SIZE 309.110 BY 141.650 ;
   PIN VIN
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 0.000 129.050 275.010 132.050 ;
+        RECT 0.000 129.050 309.110 132.050 ;
     END
   END VIN
   PIN VSS
@@ -20,7 +20,7 @@ MACRO serldo
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 0.000 0.000 202.410 1.600 ;
+        RECT 0.000 0.000 236.510 1.600 ;
     END
   END VSS
   PIN VREF
@@ -28,7 +28,7 @@ MACRO serldo
     USE ANALOG ;
     PORT
       LAYER met4 ;
-        RECT 178.750 99.160 179.150 138.050 ;
+        RECT 212.850 99.160 213.250 141.650 ;
     END
   END VREF
   PIN VOUT
@@ -36,7 +36,7 @@ MACRO serldo
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 208.410 0.000 273.010 2.165 ;
+        RECT 242.510 0.000 307.110 2.165 ;
     END
   END VOUT
   PIN TRIM0
@@ -44,7 +44,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 109.330 114.140 109.730 138.050 ;
+        RECT 143.430 114.140 143.830 141.650 ;
     END
   END TRIM0
   PIN TRIM1
@@ -52,7 +52,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 113.330 114.140 113.730 138.050 ;
+        RECT 147.430 114.140 147.830 141.650 ;
     END
   END TRIM1
   PIN TRIM2
@@ -60,7 +60,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 117.330 114.140 117.730 138.050 ;
+        RECT 151.430 114.140 151.830 141.650 ;
     END
   END TRIM2
   PIN TRIM3
@@ -68,7 +68,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 121.330 114.140 121.730 138.050 ;
+        RECT 155.430 114.140 155.830 141.650 ;
     END
   END TRIM3
   PIN TRIM4
@@ -76,19 +76,29 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 125.330 114.140 125.730 138.050 ;
+        RECT 159.430 114.140 159.830 141.650 ;
     END
   END TRIM4
+  PIN PG
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met4 ;
+        RECT 29.510 53.230 29.910 141.650 ;
+    END
+  END PG
   OBS
     LAYER li1 ;
-      RECT 0.125 1.790 24.335 127.970 ;
-      RECT 27.640 1.790 202.230 112.340 ;
-      RECT 206.590 72.255 245.980 104.885 ;
+      RECT 0.180 1.790 30.920 53.250 ;
+      RECT 34.225 1.790 58.435 127.970 ;
+      RECT 61.740 1.790 236.330 112.340 ;
+      RECT 240.690 72.255 280.080 104.885 ;
     LAYER met1 ;
-      RECT 0.125 1.790 24.335 127.970 ;
-      RECT 27.640 1.790 202.230 112.340 ;
-      RECT 206.590 72.255 245.980 104.885 ;
-      RECT 0.000 0.000 202.410 2.000 ;
+      RECT 0.180 1.790 30.920 53.250 ;
+      RECT 34.225 1.790 58.435 127.970 ;
+      RECT 61.740 1.790 236.330 112.340 ;
+      RECT 240.690 72.255 280.080 104.885 ;
+      RECT 0.000 0.000 236.510 2.000 ;
       RECT 0.850 0.640 1.150 0.960 ;
       RECT 4.850 0.640 5.150 0.960 ;
       RECT 8.850 0.640 9.150 0.960 ;
@@ -140,10 +150,19 @@ MACRO serldo
       RECT 192.850 0.640 193.150 0.960 ;
       RECT 196.850 0.640 197.150 0.960 ;
       RECT 200.850 0.640 201.150 0.960 ;
+      RECT 204.850 0.640 205.150 0.960 ;
+      RECT 208.850 0.640 209.150 0.960 ;
+      RECT 212.850 0.640 213.150 0.960 ;
+      RECT 216.850 0.640 217.150 0.960 ;
+      RECT 220.850 0.640 221.150 0.960 ;
+      RECT 224.850 0.640 225.150 0.960 ;
+      RECT 228.850 0.640 229.150 0.960 ;
+      RECT 232.850 0.640 233.150 0.960 ;
     LAYER met2 ;
-      RECT 5.160 3.655 22.690 81.725 ;
-      RECT 28.645 2.825 196.365 114.325 ;
-      RECT 206.860 96.065 254.260 104.885 ;
+      RECT 1.205 3.080 25.055 48.035 ;
+      RECT 39.260 3.655 57.410 81.725 ;
+      RECT 62.745 2.825 230.465 114.325 ;
+      RECT 240.960 96.065 288.360 104.885 ;
       RECT 0.850 0.640 1.150 0.960 ;
       RECT 0.850 0.615 1.150 0.985 ;
       RECT 4.850 0.640 5.150 0.960 ;
@@ -246,24 +265,47 @@ MACRO serldo
       RECT 196.850 0.615 197.150 0.985 ;
       RECT 200.850 0.640 201.150 0.960 ;
       RECT 200.850 0.615 201.150 0.985 ;
-      RECT 11.725 127.605 12.025 130.735 ;
-      RECT 11.725 130.365 12.025 130.735 ;
-      RECT 16.225 127.605 16.525 130.735 ;
-      RECT 16.225 130.365 16.525 130.735 ;
-      RECT 20.725 127.605 21.025 130.735 ;
-      RECT 20.725 130.365 21.025 130.735 ;
-      RECT 138.280 111.975 138.580 130.735 ;
-      RECT 138.280 130.365 138.580 130.735 ;
-      RECT 149.080 111.975 149.380 130.735 ;
-      RECT 149.080 130.365 149.380 130.735 ;
-      RECT 161.180 111.975 161.480 130.735 ;
-      RECT 161.180 130.365 161.480 130.735 ;
-      RECT 104.225 84.805 104.525 136.735 ;
-      RECT 104.225 136.365 104.525 136.735 ;
+      RECT 204.850 0.640 205.150 0.960 ;
+      RECT 204.850 0.615 205.150 0.985 ;
+      RECT 208.850 0.640 209.150 0.960 ;
+      RECT 208.850 0.615 209.150 0.985 ;
+      RECT 212.850 0.640 213.150 0.960 ;
+      RECT 212.850 0.615 213.150 0.985 ;
+      RECT 216.850 0.640 217.150 0.960 ;
+      RECT 216.850 0.615 217.150 0.985 ;
+      RECT 220.850 0.640 221.150 0.960 ;
+      RECT 220.850 0.615 221.150 0.985 ;
+      RECT 224.850 0.640 225.150 0.960 ;
+      RECT 224.850 0.615 225.150 0.985 ;
+      RECT 228.850 0.640 229.150 0.960 ;
+      RECT 228.850 0.615 229.150 0.985 ;
+      RECT 232.850 0.640 233.150 0.960 ;
+      RECT 232.850 0.615 233.150 0.985 ;
+      RECT 5.830 52.885 6.130 130.735 ;
+      RECT 5.830 130.365 6.130 130.735 ;
+      RECT 15.430 52.885 15.730 130.735 ;
+      RECT 15.430 130.365 15.730 130.735 ;
+      RECT 25.030 52.885 25.330 130.735 ;
+      RECT 25.030 130.365 25.330 130.735 ;
+      RECT 45.825 127.605 46.125 130.735 ;
+      RECT 45.825 130.365 46.125 130.735 ;
+      RECT 50.325 127.605 50.625 130.735 ;
+      RECT 50.325 130.365 50.625 130.735 ;
+      RECT 54.825 127.605 55.125 130.735 ;
+      RECT 54.825 130.365 55.125 130.735 ;
+      RECT 172.380 111.975 172.680 130.735 ;
+      RECT 172.380 130.365 172.680 130.735 ;
+      RECT 183.180 111.975 183.480 130.735 ;
+      RECT 183.180 130.365 183.480 130.735 ;
+      RECT 195.280 111.975 195.580 130.735 ;
+      RECT 195.280 130.365 195.580 130.735 ;
+      RECT 138.325 84.805 138.625 136.735 ;
+      RECT 138.325 136.365 138.625 136.735 ;
     LAYER met3 ;
-      RECT 5.110 6.380 24.115 70.350 ;
-      RECT 28.705 34.890 196.415 114.340 ;
-      RECT 206.410 1.665 275.010 105.065 ;
+      RECT 1.155 8.380 29.910 42.660 ;
+      RECT 39.210 6.380 58.215 70.350 ;
+      RECT 62.805 3.475 230.515 114.340 ;
+      RECT 240.510 1.665 309.110 105.065 ;
       RECT 0.800 0.600 1.200 1.000 ;
       RECT 4.800 0.600 5.200 1.000 ;
       RECT 8.800 0.600 9.200 1.000 ;
@@ -315,49 +357,81 @@ MACRO serldo
       RECT 192.800 0.600 193.200 1.000 ;
       RECT 196.800 0.600 197.200 1.000 ;
       RECT 200.800 0.600 201.200 1.000 ;
-      RECT 11.675 130.350 12.075 130.750 ;
-      RECT 16.175 130.350 16.575 130.750 ;
-      RECT 20.675 130.350 21.075 130.750 ;
-      RECT 138.230 130.350 138.630 130.750 ;
-      RECT 149.030 130.350 149.430 130.750 ;
-      RECT 161.130 130.350 161.530 130.750 ;
-      RECT 206.410 103.065 275.010 129.150 ;
-      RECT 171.550 132.750 171.950 133.150 ;
-      RECT 174.750 133.950 175.150 134.350 ;
-      RECT 177.150 135.150 177.550 135.550 ;
-      RECT 23.715 132.650 171.950 133.250 ;
-      RECT 23.715 132.750 24.115 133.150 ;
-      RECT 174.750 133.850 203.610 134.450 ;
-      RECT 203.210 133.950 203.610 134.350 ;
-      RECT 203.210 99.770 203.610 100.170 ;
-      RECT 203.210 99.670 206.810 100.270 ;
-      RECT 177.150 135.050 204.810 135.650 ;
-      RECT 204.410 135.150 204.810 135.550 ;
-      RECT 215.550 101.765 215.950 102.165 ;
-      RECT 215.550 136.350 215.950 136.750 ;
-      RECT 104.175 136.350 104.575 136.750 ;
-      RECT 104.175 136.250 215.950 136.850 ;
+      RECT 204.800 0.600 205.200 1.000 ;
+      RECT 208.800 0.600 209.200 1.000 ;
+      RECT 212.800 0.600 213.200 1.000 ;
+      RECT 216.800 0.600 217.200 1.000 ;
+      RECT 220.800 0.600 221.200 1.000 ;
+      RECT 224.800 0.600 225.200 1.000 ;
+      RECT 228.800 0.600 229.200 1.000 ;
+      RECT 232.800 0.600 233.200 1.000 ;
+      RECT 5.780 130.350 6.180 130.750 ;
+      RECT 15.380 130.350 15.780 130.750 ;
+      RECT 24.980 130.350 25.380 130.750 ;
+      RECT 45.775 130.350 46.175 130.750 ;
+      RECT 50.275 130.350 50.675 130.750 ;
+      RECT 54.775 130.350 55.175 130.750 ;
+      RECT 172.330 130.350 172.730 130.750 ;
+      RECT 183.130 130.350 183.530 130.750 ;
+      RECT 195.230 130.350 195.630 130.750 ;
+      RECT 240.510 103.065 309.110 129.150 ;
+      RECT 205.650 132.750 206.050 133.150 ;
+      RECT 208.850 133.950 209.250 134.350 ;
+      RECT 211.250 135.150 211.650 135.550 ;
+      RECT 57.815 132.650 206.050 133.250 ;
+      RECT 57.815 132.750 58.215 133.150 ;
+      RECT 208.850 133.850 237.710 134.450 ;
+      RECT 237.310 133.950 237.710 134.350 ;
+      RECT 237.310 99.770 237.710 100.170 ;
+      RECT 237.310 99.670 240.910 100.270 ;
+      RECT 211.250 135.050 238.910 135.650 ;
+      RECT 238.510 135.150 238.910 135.550 ;
+      RECT 249.650 101.765 250.050 102.165 ;
+      RECT 249.650 136.350 250.050 136.750 ;
+      RECT 138.275 136.350 138.675 136.750 ;
+      RECT 138.275 136.250 250.050 136.850 ;
+      RECT 56.425 137.550 56.825 137.950 ;
+      RECT 22.010 137.450 56.825 138.050 ;
+      RECT 22.010 137.550 22.410 137.950 ;
+      RECT 161.420 138.750 161.820 139.150 ;
+      RECT 24.510 138.650 161.820 139.250 ;
+      RECT 24.510 138.750 24.910 139.150 ;
+      RECT 212.850 139.950 213.250 140.350 ;
+      RECT 27.010 139.850 213.250 140.450 ;
+      RECT 27.010 139.950 27.410 140.350 ;
     LAYER met4 ;
-      RECT 15.335 6.380 24.515 70.350 ;
-      RECT 109.330 44.680 179.950 114.340 ;
-      RECT 206.410 2.060 274.615 102.670 ;
-      RECT 171.550 77.960 171.950 133.150 ;
-      RECT 171.550 132.750 171.950 133.150 ;
-      RECT 174.750 78.760 175.150 134.350 ;
-      RECT 174.750 133.950 175.150 134.350 ;
-      RECT 177.150 97.760 177.550 135.550 ;
-      RECT 177.150 135.150 177.550 135.550 ;
-      RECT 23.715 132.750 24.115 133.150 ;
-      RECT 23.715 66.150 24.115 133.150 ;
-      RECT 203.210 133.950 203.610 134.350 ;
-      RECT 203.210 99.770 203.610 134.350 ;
-      RECT 203.210 99.770 203.610 100.170 ;
-      RECT 204.410 135.150 204.810 135.550 ;
-      RECT 204.410 63.165 204.810 135.550 ;
-      RECT 204.410 63.065 206.810 63.665 ;
-      RECT 215.550 101.765 215.950 102.165 ;
-      RECT 215.550 101.765 215.950 136.750 ;
-      RECT 215.550 136.350 215.950 136.750 ;
+      RECT 1.390 8.380 29.910 53.430 ;
+      RECT 49.435 6.380 58.615 128.150 ;
+      RECT 143.430 3.625 214.050 114.340 ;
+      RECT 240.510 2.060 308.715 102.670 ;
+      RECT 205.650 77.960 206.050 133.150 ;
+      RECT 205.650 132.750 206.050 133.150 ;
+      RECT 208.850 78.760 209.250 134.350 ;
+      RECT 208.850 133.950 209.250 134.350 ;
+      RECT 211.250 97.760 211.650 135.550 ;
+      RECT 211.250 135.150 211.650 135.550 ;
+      RECT 57.815 132.750 58.215 133.150 ;
+      RECT 57.815 66.150 58.215 133.150 ;
+      RECT 237.310 133.950 237.710 134.350 ;
+      RECT 237.310 99.770 237.710 134.350 ;
+      RECT 237.310 99.770 237.710 100.170 ;
+      RECT 238.510 135.150 238.910 135.550 ;
+      RECT 238.510 63.165 238.910 135.550 ;
+      RECT 238.510 63.065 240.910 63.665 ;
+      RECT 249.650 101.765 250.050 102.165 ;
+      RECT 249.650 101.765 250.050 136.750 ;
+      RECT 249.650 136.350 250.050 136.750 ;
+      RECT 56.425 127.950 56.825 137.950 ;
+      RECT 56.425 137.550 56.825 137.950 ;
+      RECT 22.010 137.550 22.410 137.950 ;
+      RECT 22.010 53.230 22.410 137.950 ;
+      RECT 161.420 114.140 161.820 139.150 ;
+      RECT 161.420 138.750 161.820 139.150 ;
+      RECT 24.510 138.750 24.910 139.150 ;
+      RECT 24.510 53.230 24.910 139.150 ;
+      RECT 212.850 139.950 213.250 140.350 ;
+      RECT 27.010 139.950 27.410 140.350 ;
+      RECT 27.010 53.230 27.410 140.350 ;
   END
 END serldo
 

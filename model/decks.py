@@ -100,10 +100,12 @@ Vhold vout 0 PWL(0 0 {SUPPLY_RISE_S:g} {HOLD_V:g})
 Rload vout 0 {HOLD_V / settings.iload:.9g}
 
 * blocks in the order of serldo, IB read through Vib, TRIM0 to TRIM4 as given (all at VSS for the middle code)
-Xbias vin 0 ib_bias serldo_bias
+Xbias vin 0 ib_bias ibpg serldo_bias
 Vib ib_bias ib 0
-Xcore vin 0 inp fb vout gate cc ib {pins} serldo_core
+Xcore vin 0 inp fb vout gate cc ib {pins} sense serldo_core
 Xpass vin gate vout cc serldo_pass
+Xpg vin 0 inp sense ibpg pg serldo_pg
+Cpg pg 0 1p
 
 * differential drive, INP up and FB down
 .param rfb={UNDRIVEN_OHMS:g} drive_on=0

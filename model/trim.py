@@ -67,7 +67,10 @@ Vref vref_src 0 0.6
 Rref vref_src vref 50k
 
 * code {code}: TRIM0 to TRIM4 = {" ".join(str(level) for level in pin_levels(code))}
-Xdut vin 0 vref vout {pins} serldo
+Xdut vin 0 vref vout {pins} pg serldo
+
+* power-good into its 1 pF
+Cpg pg 0 1p
 
 * domain load
 Cload vout 0 1n

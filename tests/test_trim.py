@@ -49,7 +49,7 @@ def test_pins_outside_range_fail(code):
 
 def test_deck_ties_pins_to_rails():
     deck = trim.output_deck("header.spice", "cells.spice", "serldo.spice", 17)
-    assert "Xdut vin 0 vref vout vin 0 0 0 0 serldo" in deck.splitlines()
+    assert "Xdut vin 0 vref vout vin 0 0 0 0 pg serldo" in deck.splitlines()
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -32,6 +32,7 @@ COMMANDS = {
     "mc": "signoff sim signoff/serldo.toml mc --corner tt",
     "model": "signoff sim signoff/serldo.toml model --corner tt",
     "trim": "signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot",
+    "pg": "signoff sim signoff/serldo.toml pg --corner tt,ss_cold,ff_hot --at iload=5e-4 --at tramp=1e-5,1e-3",
 }
 CODES = 32
 LOADS = {"1e-06": "1 uA", "0.0005": "500 uA"}
@@ -185,6 +186,32 @@ def plot_startup(runs, out):
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     return save(figure, out, "startup")
+
+
+def plot_power_good(runs, out):
+    ramps = {"1e-05": ("10 us", 150e-6), "0.001": ("1 ms", 1150e-6)}
+    figure, axes = plt.subplots(2, 1, figsize=SIZE, dpi=DPI)
+    for axis, (ramp, (label, end)) in zip(axes, ramps.items()):
+        for corner in CORNERS:
+            raw = read_raw(run_folder(runs, "pg", f"{corner}_iload_0.0005_tramp_{ramp}") / "pg_startup.raw")
+            time = raw.real("time")
+            shown = time <= end
+            time = time[shown] * 1e6
+            axis.plot(time, raw.real("v(vin)")[shown], color="gray", lw=0.9, ls="--")
+            axis.plot(time, raw.real("v(vout)")[shown], color=COLORS[corner], lw=1.2)
+            axis.plot(time, raw.real("v(pg)")[shown], color=COLORS[corner], lw=0.9, ls=":")
+        axis.set_xlim(0, end * 1e6)
+        axis.set_ylim(0, 2.0)
+        axis.set_ylabel("Voltage (V)")
+        axis.set_title(f"0 to VIN in {label}, 500 uA", fontsize=8)
+        axis.set_xlabel("Time (us)")
+        axis.grid(alpha=0.3)
+    corners = [Line2D([], [], color=COLORS[corner], label=corner) for corner in CORNERS]
+    signals = [Line2D([], [], color="black", lw=1.2, label="VOUT"), Line2D([], [], color="black", lw=0.9, ls=":", label="PG"),
+               Line2D([], [], color="gray", lw=0.9, ls="--", label="VIN")]
+    axes[0].legend(handles=corners + signals, loc="lower right", fontsize=7, ncol=2)
+    figure.suptitle(f"Power-good through start-up ({SOURCE})", fontsize=9)
+    return save(figure, out, "power_good")
 
 
 def plot_load_step(runs, out):
@@ -360,6 +387,7 @@ PLOTS = {
     "noise": plot_noise,
     "mismatch": plot_mismatch,
     "trim": plot_trim,
+    "power_good": plot_power_good,
 }
 
 
