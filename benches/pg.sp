@@ -107,7 +107,7 @@ alterparam step=0
 alterparam tr=$&tramp
 alterparam tdip=$&dip_at
 reset
-tran 0.05u $&stop 0 0.05u
+tran 0.1u $&stop 0 0.1u
 
 * write the waveforms for the datasheet
 set filetype=ascii

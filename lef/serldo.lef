@@ -84,7 +84,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 29.510 53.230 29.910 141.650 ;
+        RECT 22.010 53.230 22.410 141.650 ;
     END
   END PG
   OBS
@@ -391,14 +391,14 @@ MACRO serldo
       RECT 138.275 136.350 138.675 136.750 ;
       RECT 138.275 136.250 250.050 136.850 ;
       RECT 56.425 137.550 56.825 137.950 ;
-      RECT 22.010 137.450 56.825 138.050 ;
-      RECT 22.010 137.550 22.410 137.950 ;
+      RECT 24.510 137.450 56.825 138.050 ;
+      RECT 24.510 137.550 24.910 137.950 ;
       RECT 161.420 138.750 161.820 139.150 ;
-      RECT 24.510 138.650 161.820 139.250 ;
-      RECT 24.510 138.750 24.910 139.150 ;
+      RECT 27.010 138.650 161.820 139.250 ;
+      RECT 27.010 138.750 27.410 139.150 ;
       RECT 212.850 139.950 213.250 140.350 ;
-      RECT 27.010 139.850 213.250 140.450 ;
-      RECT 27.010 139.950 27.410 140.350 ;
+      RECT 29.510 139.850 213.250 140.450 ;
+      RECT 29.510 139.950 29.910 140.350 ;
     LAYER met4 ;
       RECT 1.390 8.380 29.910 53.430 ;
       RECT 49.435 6.380 58.615 128.150 ;
@@ -423,15 +423,15 @@ MACRO serldo
       RECT 249.650 136.350 250.050 136.750 ;
       RECT 56.425 127.950 56.825 137.950 ;
       RECT 56.425 137.550 56.825 137.950 ;
-      RECT 22.010 137.550 22.410 137.950 ;
-      RECT 22.010 53.230 22.410 137.950 ;
+      RECT 24.510 137.550 24.910 137.950 ;
+      RECT 24.510 53.230 24.910 137.950 ;
       RECT 161.420 114.140 161.820 139.150 ;
       RECT 161.420 138.750 161.820 139.150 ;
-      RECT 24.510 138.750 24.910 139.150 ;
-      RECT 24.510 53.230 24.910 139.150 ;
+      RECT 27.010 138.750 27.410 139.150 ;
+      RECT 27.010 53.230 27.410 139.150 ;
       RECT 212.850 139.950 213.250 140.350 ;
-      RECT 27.010 139.950 27.410 140.350 ;
-      RECT 27.010 53.230 27.410 140.350 ;
+      RECT 29.510 139.950 29.910 140.350 ;
+      RECT 29.510 53.230 29.910 140.350 ;
   END
 END serldo
 
