@@ -13,8 +13,8 @@ XM1 d1 SENSE tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 p
 XM2 d2 REF tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads, a diode and a cross-coupled device a side
-* The cross-coupled devices are 1.3 times the diodes, which sets the hysteresis near 8 mV a side
-* at SENSE (27 mV at VOUT). L = 8 um keeps their ratio from moving with VSD at ff_hot. Larger
+* The cross-coupled devices are 1.3 times the diodes, which sets the hysteresis near 10 mV a side
+* at SENSE (30 mV to 40 mV at VOUT). L = 8 um keeps their ratio from moving with VSD at ff_hot. Larger
 * loads matched better but put 0.6 pF on d1 and d2, and PG then fell 5 us after a 50 mV drop.
 XM3 d1 d1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 d2 d2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +42,7 @@ XI1P good bad VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XI1N good bad VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2P goodb good VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2N goodb good VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives 1 pF in about 20 ns
+* sized for the 1 pF load
 XI3P PG goodb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI3N PG goodb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

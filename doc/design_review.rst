@@ -154,20 +154,20 @@ Once the specification was met on the drawn core, the plan gained the whole draw
      - ``brownout`` at the three corners, 1 uA and 500 uA, dips to 1.0 V and 1.3 V, peak at most 1.32 V, with ``loop``, ``step``, ``line`` and ``startup`` run again. Not built yet; ``brownout_recovery`` stays in ``signoff/pending``.
    * - Power-good is blind on a slow ramp. A PMOS lvt pair at a 0.6 V input needs its sources near 1.3 V plus 0.15 V for the tail at ss_cold, so VIN of 1.45 V or more, while in dropout on the 1 ms ramp VOUT passes 1.067 V at VIN near 1.07 V. PG would rise about 240 us late, and its state in a dip to 1.0 V is undefined.
      - major
-     - An nfet_01v8_lvt pair on an NMOS tail mirrored from IB, PG pulled low until the comparator's own tail current flows, and the VIN range over which PG is valid stated in the datasheet. Open, closed by the power-good monitor.
-     - A ``pg`` bench at the three corners and the crossings, on the 10 us and 1 ms ramps: PG's highest value before VOUT reaches 1.04 V, its delay after the rising threshold, and PG low within 5 us in a dip to 1.0 V. Not built yet.
+     - An nfet_01v8_lvt pair on an NMOS tail mirrored from IB, PG pulled low until the comparator's own tail current flows, and the VIN range over which PG is valid stated in the datasheet. Closed by the power-good monitor below.
+     - ``pg`` in ``signoff run signoff/serldo.toml`` at the three corners, 1 uA and 500 uA, 10 us and 1 ms ramps: PG at most 0.00008 of VIN from VIN 0.9 V until VOUT reaches 1.04 V, high 1.6 us to 4.6 us after VOUT passes the rising threshold (VOUT passes it at VIN near 1.08 V on the 1 ms ramp), and low 1.4 us to 3.9 us after VOUT passes the falling threshold in a dip to 1.0 V. At the six crossings of ``make crossings`` the same rows were met, within 4.1 us and 3.2 us.
    * - The new parts do not fit the configurations, tests and faults as they stood. A comparator inside ``serldo`` that no configuration lists leaves every deck with an undefined subcircuit. An instance placed ahead of the core shifts every mismatch draw, so the model and ``mc`` decorrelate and the device-order test fails. The trim removes the strap line that ``fault_divider_tap`` patches. A fault that patches only the schematic of a drawn cell catches nothing, and every deck changes its port count.
      - major
-     - New leaves are drawn, with their own configurations, and listed in ``signoff/serldo.toml``. New instances go last in ``serldo`` and in the model's ramp deck. Every deck changes in the landing that changes a port. A layout patch is remade with the script that it patches, and every fault on a drawn cell patches its layout too. Closed for the pass and bias faults by the drawn leaves and for the trim by the divider trim, open for the power-good monitor.
-     - ``signoff run signoff/serldo.toml`` with all three leaves drawn: ``dead_bias_start`` (XMS3's drain on nbias in the schematic and the layout script, with ``make gds``) caught by bias_start, 5 of 6 runs with no start time. ``fault_cc_to_gate`` (the Cc units' top plate on GATE in both) caught by pm, 33.7 deg at ff_hot and 1 uA. ``fault_pair_min_area`` and ``fault_divider_tap`` were remade against the scripts after the primitives moved to ``layout/draw.py``, and are still caught (7.61 mV by model_sigma_tt, and by the core's LVS). The device-order fixtures were remade from the new decks and came out unchanged, because the extracted leaves enter through the cells file that both decks include. With the trim, every deck ties TRIM0 to TRIM4 to VSS in the same landing, ``fault_divider_tap`` was remade on the new strap (the trim string's foot on the wrong node of the bottom leg), still caught by the core's LVS, and ``fault_trim_bit_order`` patches the schematic and the layout script together (see the divider trim below).
+     - New leaves are drawn, with their own configurations, and listed in ``signoff/serldo.toml``. New instances go last in ``serldo`` and in the model's ramp deck. Every deck changes in the landing that changes a port. A layout patch is remade with the script that it patches, and every fault on a drawn cell patches its layout too. Closed for the pass and bias faults by the drawn leaves, for the trim by the divider trim, and for the monitor by the power-good monitor below.
+     - ``signoff run signoff/serldo.toml`` with all three leaves drawn: ``dead_bias_start`` (XMS3's drain on nbias in the schematic and the layout script, with ``make gds``) caught by bias_start, 5 of 6 runs with no start time. ``fault_cc_to_gate`` (the Cc units' top plate on GATE in both) caught by pm, 33.7 deg at ff_hot and 1 uA. ``fault_pair_min_area`` and ``fault_divider_tap`` were remade against the scripts after the primitives moved to ``layout/draw.py``, and are still caught (7.61 mV by model_sigma_tt, and by the core's LVS). The device-order fixtures were remade from the new decks and came out unchanged, because the extracted leaves enter through the cells file that both decks include. With the trim, every deck ties TRIM0 to TRIM4 to VSS in the same landing, ``fault_divider_tap`` was remade on the new strap (the trim string's foot on the wrong node of the bottom leg), still caught by the core's LVS, and ``fault_trim_bit_order`` patches the schematic and the layout script together (see the divider trim below). With the monitor, ``serldo_pg`` is listed in ``signoff/serldo.toml`` with its layout and goes last in ``serldo`` and in the model's ramp deck, every deck gained PG into 1 pF in the same landing, and the device-order fixtures were remade (the ``mc`` decks gained the instance and the pin, the headers came out unchanged, and the test passes at the three corners).
    * - The trim's range and unit size. Five pins with all low as the middle code give codes -16 to +15, so +15 mV at 1 mV a step, short of plus and minus 16 mV. A 1 mV step is about 250 Ohm of the 600 kOhm string, less than the contact head of a 0.69 um res_high_po unit (about 400 Ohm), so the smallest step drawn that way is about 3 mV.
      - minor
      - Steps of at most 1.1 mV over at least -16 mV to +16 mV, and the trim string drawn in 5.73 um wide units. Closed by the divider trim, with each step drawn as eight 0.69 um units in parallel instead of one 5.73 um unit, because the wide unit's step moved 1.6% between tt and ss_cold against the 0.69 um legs and its largest step passed 1.1 mV (``doc/failures/trim-wide-unit-corner-drift.md``).
      - ``trim`` in the ``make check`` of the divider trim below: the steps run from 1.033 mV to 1.094 mV over the codes and corners, the range is -16.75 mV to +16.14 mV at its narrowest (ff_hot), and the output rises at every code. The core's LVS matches every unit (404 devices), and Magic extracts each unit at l = 3.46 um, the schematic's length.
    * - The power-good sense fault can slip through. With SENSE and REF exchanged, PG rises as VOUT falls past about 1.05 V, inside the threshold window, if the bench sweeps VOUT down first.
      - minor
-     - The rising threshold is measured on a rising sweep only, and a row requires PG low at VOUT = 1.0 V and high at 1.2 V. Open, closed by the power-good monitor.
-     - The fault ``fault_pg_sense`` reported caught. Not built yet.
+     - The rising threshold is measured on a rising sweep only, and a row requires PG low at VOUT = 1.0 V and high at 1.2 V. Closed by the power-good monitor below.
+     - ``fault_pg_sense`` (SENSE and REF exchanged at the pair in the schematic and the layout script) caught by pg_valid at -0.997 to -0.988 over the corners, where the intact monitor gives 0.991 or more.
 
 Checked and found to hold in that reading: the ground current with the monitor (4.16 uA at most against 6 uA), the macro's area (about 25,000 um2 before assembly, under 0.06 mm2), the trim switches' resistance (about 13 kOhm a level at ss_cold, a pole near 1 MHz on FB, under 2 deg at ff_hot), GATE wiring of 150 fF beside the snubber's 2 pF (1 deg to 2 deg), the trim bit-order fault (about half the seeds move by 17 mV, trimmed sigma near 10 mV), a PG edge's kick on VOUT through VREF (a few fC, well under 2 mV) and PG's timing in regulation (under 1 us). Not estimated: the drift between trim and use, which the ``trim`` bench must show.
 
@@ -280,3 +280,74 @@ With its pins low the trim leaves every row met. The divider's current falls fro
 The ``trim`` bench found the step, the range and the trimmed accuracy at each corner. The steps run from 1.033 mV to 1.094 mV over the codes and corners, and the range is -16.75 mV to +16.14 mV at its narrowest, at ff_hot. The trimmed sigma is 0.287 mV at tt, 0.280 mV at ss_cold and 0.313 mV at ff_hot, against 1 mV (and the goal's 0.667 mV), and the model predicts 0.306 mV, 0.341 mV and 0.331 mV. The drift between the trim's 27 C and 1.8 V and the corner's own conditions, which the review left to this bench, is 0.146 mV at ss_cold and 0.124 mV at ff_hot by the model. ``fault_trim_bit_order`` (TRIM0 and TRIM4 exchanged in the schematic and the layout script) is caught by trim_sigma at 13.74 mV at tt (13.13 mV to 13.74 mV over the corners), against the review's estimate near 10 mV.
 
 The first string was drawn in 5.73 um units, as the plan had it. Its step was 1.6% larger at ss_cold than at tt, because the kit widens every res_high_po body by 0.011 um at ss, which is 1.6% of the legs' 0.69 um units and 0.2% of a 5.73 um one. Its largest step then reached 1.109 mV at ss_cold, and by hand the 15 steps up at ff_hot would have come to about 15.85 mV. Eight 0.69 um units in parallel track the legs, and the step then moves by less than 0.5% over the corners (``doc/failures/trim-wide-unit-corner-drift.md``). A step grows as VOUT squared, which the first sizing missed (``doc/failures/trim-step-grows-with-code.md``).
+
+The power-good monitor
+----------------------
+
+``serldo_pg`` is a fourth drawn leaf, placed last in ``serldo``. An nfet_01v8_lvt pair (8/4 a side) on an NMOS tail compares SENSE, the divider's node one unit above the trim string, with VREF. Its bias is a half copy of IB from a new output of ``serldo_bias`` (XM6, one 2/8 lvt half in place of a row-end dummy), 79 nA at tt. The pair's lvt PMOS loads are a diode and a cross-coupled device a side (1/8 and 1.3/8), which give the hysteresis, and half copies of the diodes feed an NMOS mirror and then three inverters on VIN. Two small PMOS devices with their gates on the load nodes charge a release node once the pair conducts, and until then a PMOS holds the buffer's input at VIN, so PG stays low. The figures come from ``signoff run`` of every configuration on the commit that added the monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - With the trim, pins low
+     - With the monitor
+     - Budget
+   * - Ground current at tt and 1 uA
+     - 3.740 uA
+     - 3.933 uA (the monitor's share 193 nA by ``pg_supply``)
+     - 6 uA, and 0.4 uA for the monitor
+   * - Phase margin at ff_hot and 1 uA, lowest over both breaks
+     - 55.0 deg
+     - 55.0 deg
+     - 45 deg
+   * - Start-up settling within 2% at ss_cold, 10 us ramp, 500 uA
+     - 78.1 us
+     - 78.1 us
+     - 100 us
+   * - ``mc`` output sigma, tt, ss_cold, ff_hot
+     - 3.78, 3.84, 3.71 mV
+     - 3.78, 3.84, 3.71 mV
+     - 6.666 mV
+   * - Model against ``mc``
+     - 5.9%, 5.6%, 6.1%
+     - 5.9%, 5.6%, 6.1%
+     - 25%
+   * - Macro: area, LVS
+     - 37,965 um2, 442 devices and 9 ports
+     - 43,785 um2, 465 devices and 10 ports
+     - 60,000 um2
+
+Every locked row and every earlier own row kept its figure to the digits that the report prints, the ``mc`` and model sigmas included, apart from the ground current. The monitor's devices come after bias, core and pass in every deck, as the device-order test holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Power-good figure (``pg``, held output for the thresholds)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Rising threshold, falling threshold, hysteresis
+     - 1.0734 V, 1.0368 V, 36.7 mV
+     - 1.0751 V, 1.0353 V, 39.7 mV
+     - 1.0702 V, 1.0402 V, 30.0 mV
+   * - Rising threshold over the 40 seeds: mean, sigma, mean less and plus 3 sigma (``pg_threshold``)
+     - 1.0742 V, 4.41 mV, 1.0609 V to 1.0874 V
+     - 1.0758 V, 4.75 mV, 1.0616 V to 1.0901 V
+     - 1.0708 V, 3.99 mV, 1.0589 V to 1.0828 V
+   * - PG low after VOUT falls from 1.2 V to 50 mV below the falling threshold in 1 us
+     - 3.25 us
+     - 3.95 us
+     - 2.75 us
+   * - Kick of a PG edge on VREF less FB, doubled to the output
+     - 0.46 mV
+     - 0.44 mV
+     - 0.57 mV
+
+The first loads were 2/16 and 2.4/16, which matched better (1.8 mV of threshold sigma at SENSE on the comparator alone against 2.7 mV now) but put about 0.6 pF on each load node, and PG then fell 5.2 us to 5.6 us after the 50 mV drop on the comparator's own bench (``doc/failures/pg-load-capacitance.md``). The first drawing put PG's port trunk beside REF's, and the kick was 2.15 mV at ff_hot against 2 mV. The trunks now run PG, IB, SENSE and REF with REF's channel track away from the pair's drains (``doc/failures/layout-pg-ref-coupling.md``). In the macro VREF's met3 row runs beside SENSE's (16 fF), which no transient simulates, since the regulator's rows run on the leaves' own extractions.
+
+The drawn monitor is 31.1 um by 51.6 um and passes both DRC decks and LVS (22 devices and 6 ports), with 211 fF of wiring. Its own row, SENSE above REF at which the output rises with the bias from an 80 nA source, is 8.05 mV to 9.95 mV over the corners (limit 0 mV to 20 mV). The core's SENSE pin is a met4 trunk from the divider's link between its two upper units to the core's top edge, and the bias's IBPG a met4 trunk from XM6. The core and bias stay DRC- and LVS-clean (404 devices and 14 ports, 32 devices and 4 ports), and ``fault_divider_tap`` is still caught by the core's LVS. ``fault_trim_bit_order`` was remade, because the divider's port line it patches gained SENSE, and it is still caught by trim_sigma at 13.74 mV.
+
+``pg`` at the six crossings of ``make crossings`` (``signoff sim tests/cases/serldo_crossings.toml pg`` at 1 uA and 500 uA on both ramps) met every power-good row: rising threshold 1.070 V to 1.076 V, falling 1.034 V to 1.040 V, PG high within 4.1 us, low within 3.6 us after the fall and within 3.2 us in the dip, highest PG 0.00009 of VIN before VOUT is valid, and a kick of 0.76 mV at most.

@@ -1,6 +1,6 @@
 # serldo
 
-serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.8 uA of its own at a 1 uA load at the typical corner. Five TRIM pins move the divider's tap by 32 steps of about 1.06 mV, so that one measurement at 27 C and 1.8 V trims the output. It is delivered as a drawn macro of 275 um by 138 um with a LEF view. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.9 uA of its own at a 1 uA load at the typical corner, its power-good monitor included. Five TRIM pins move the divider's tap by 32 steps of about 1.06 mV, so that one measurement at 27 C and 1.8 V trims the output. A PG output tells the domain when VOUT is valid. It is delivered as a drawn macro of 309 um by 142 um with a LEF view. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
 
 The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pair drives the gate of a pfet_01v8 pass device. The Miller capacitor Cc returns through the amplifier's output-side NMOS cascode (current-buffer compensation), so the start-up is soft and a fall of VOUT pulls the gate down at once. A series RC from the gate to VIN damps the inner loop that Cc and the cascode form with the pass device, and lets the gate follow supply steps.
 
@@ -24,13 +24,13 @@ The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pai
 
 ## Results
 
-Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). Every leaf (serldo_bias, serldo_core and serldo_pass) is simulated from its own drawn layout, extracted by Magic with capacitance only, which the source "extracted leaves" below means. The model rows come from the error-budget model, which ramps the same extracted leaves. The figures come from `make check` on 2026-12-25, on the commit that last changed this table: `signoff run signoff/serldo.toml` for the regulator's rows, and the configuration named in the source for the others. Every configuration ends SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives least, typical and greatest figures, the error budget term by term at each corner, the output noise and the plots.
+Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). Every leaf (serldo_bias, serldo_core, serldo_pass and serldo_pg) is simulated from its own drawn layout, extracted by Magic with capacitance only, which the source "extracted leaves" below means. The model rows come from the error-budget model, which ramps the same extracted leaves. The figures come from `make check` on 2026-12-25, on the commit that last changed this table: `signoff run signoff/serldo.toml` for the regulator's rows, and the configuration named in the source for the others. Every configuration ends SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives least, typical and greatest figures, the error budget term by term at each corner, the output noise and the plots.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | extracted leaves |
 | vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | extracted leaves |
-| ignd | at most 6 uA | 3.74 uA | tt, 1 uA | extracted leaves |
+| ignd | at most 6 uA | 3.93 uA | tt, 1 uA | extracted leaves |
 | startup_settle | at most 100 us | 78.1 us | ss_cold | extracted leaves |
 | startup_peak | at most 1.32 V | 1.1999 V | tt | extracted leaves |
 | bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | extracted leaves (serldo_bias alone) |
@@ -54,18 +54,28 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | trim_monotonic (own row) | at least 0.5 mV | 1.033 mV | ff_hot, code 0 to 1 | extracted leaves |
 | trim_span_down (own row) | at least 16 mV | 16.75 mV | ff_hot, code 16 to 0 | extracted leaves |
 | trim_span_up (own row) | at least 16 mV | 16.14 mV | ff_hot, code 16 to 31 | extracted leaves |
+| pg_valid (own row) | at least 0.9 | 0.991 | ff_hot, PG at VOUT 1.2 V less PG at 1.0 V over VIN | extracted leaves |
+| pg_rise (own row) | 1.04 V to 1.10 V | 1.0702 V to 1.0751 V | ff_hot, ss_cold | extracted leaves |
+| pg_threshold_mc (own row) | mean less and plus 3 sigma within 1.04 V to 1.10 V | 1.0589 V to 1.0901 V | ff_hot, ss_cold, 40 seeds a corner | extracted leaves |
+| pg_glitch (own row) | at most 0.2 of VIN | 0.00008 | ss_cold, from VIN 0.9 V until VOUT reaches 1.04 V | extracted leaves |
+| pg_rise_delay (own row) | at most 20 us | 4.65 us | ss_cold, 1 uA, 10 us ramp | extracted leaves |
+| pg_fall (own row) | at most 5 us | 3.95 us | ss_cold, VOUT 1.2 V to 50 mV below the falling threshold in 1 us | extracted leaves |
+| pg_dip_fall (own row) | at most 5 us | 3.93 us | ss_cold, 1 uA, VIN dip to 1.0 V | extracted leaves |
+| pg_kick (own row) | at most 2 mV | 0.57 mV | ff_hot | extracted leaves |
+| pg_current (own row) | at most 400 nA | 193 nA | tt, 1 uA | extracted leaves |
 | core_gain (own row of the core) | at least 60 dB | 63.9 dB | ff_hot | extracted core, TRIM pins low, pass cell's schematic as load, IB from a current source (`signoff/core.toml`) |
 | gate_headroom (own row of the pass cell) | at least 0.35 V | 0.528 V | ss_cold, 500 uA | extracted pass cell (`signoff/pass.toml`) |
 | bias_current_ramp (own row of the bias cell) | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot | extracted bias cell (`signoff/bias.toml`) |
+| pg_cell_threshold (own row of the monitor) | 0 mV to 20 mV | 8.05 mV to 9.95 mV | ff_hot, ss_cold | extracted monitor, bias from a current source (`signoff/pg.toml`) |
 | macro_vout (own row of the macro) | 1.175 V to 1.225 V | 1.1996 V | ff_hot, 100 uA | extracted macro (`signoff/macro.toml`) |
 
-Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (404 devices and 13 ports match), serldo_bias (31 devices and 3 ports), serldo_pass (7 devices and 4 ports) and the macro `serldo` (442 devices and 9 ports), whose LEF view also passes signoff's LEF check.
+Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (404 devices and 14 ports match), serldo_bias (32 devices and 4 ports), serldo_pass (7 devices and 4 ports), serldo_pg (22 devices and 6 ports) and the macro `serldo` (465 devices and 10 ports), whose LEF view also passes signoff's LEF check.
 
-`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves and the trim's pins low, every row was met there, with VOUT from 1.1993 V to 1.2003 V, ground current 4.48 uA at most, phase margin 54.6 deg or more, gain margin 23.4 dB or more, start-up within 71.4 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 45.0 mV at most and a bias current of 139 nA to 204 nA.
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves and the trim's pins low, every row was met there, with VOUT from 1.1993 V to 1.2003 V, ground current 4.48 uA at most, phase margin 54.6 deg or more, gain margin 23.4 dB or more, start-up within 71.4 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 45.0 mV at most and a bias current of 139 nA to 204 nA. With the power-good monitor as a fourth leaf, `pg` met its rows at the same six crossings, at 1 uA and 500 uA on the 10 us and 1 ms ramps: rising threshold 1.070 V to 1.076 V, PG high within 4.1 us, low within 3.6 us after a fall of VOUT and within 3.2 us in a dip to 1.0 V, and a kick of 0.76 mV at most.
 
-Four planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.4 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 8.95 mV) and TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_sigma, 13.7 mV). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
+Five planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.3 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 8.95 mV), TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_sigma, 13.7 mV) and SENSE and REF exchanged at the power-good comparator (`fault_pg_sense`, by pg_valid, -0.997). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
 
-A supply dip below dropout with a recovery in 1 us still overshoots to 1.408 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.30 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row). Both come from the three extracted leaves and are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
+A supply dip below dropout with a recovery in 1 us still overshoots to 1.408 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.30 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row). Both come from the three extracted leaves, before the power-good monitor, and are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
 
 ## Set-up
 
@@ -83,7 +93,7 @@ Run the tests, which build the gm/ID tables, the GDS of every drawn cell and the
 make check
 ```
 
-`.ci/run` installs what these use and runs `make check`.
+`.ci/run` installs what these use, the Python packages into a virtual environment of its own under `build/venv`, and runs `make check`, which prints the time of each configuration's sign-off.
 
 ## Cells
 
@@ -91,12 +101,13 @@ Each block is one hand-written ngspice subcircuit under `cells/`, with the reaso
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `serldo_bias` | VIN VSS IB | Weak-inversion beta multiplier on res_high_po with lvt PMOS mirrors and a start-up latch. IB sources 158 nA at tt. Drawn. |
+| `serldo_bias` | VIN VSS IB IBPG | Weak-inversion beta multiplier on res_high_po with lvt PMOS mirrors and a start-up latch. IB sources 158 nA at tt, and IBPG half of that to the power-good comparator. Drawn. |
 | `serldo_ea` | VIN VSS INP INN OUT CC IB | Folded cascode with a pfet_01v8_lvt pair, stacked NMOS sinks, NMOS cascodes and a PMOS cascode mirror. CC is the source of the output-side cascode. OUT is held at VIN until the amplifier's own bias flows. |
 | `serldo_pass` | VIN GATE VOUT CC | pfet_01v8 pass device (W = 160 um, L = 0.18 um), Cc (8.7 pF, cap_mim_m3_1) from VOUT to CC, and a 200 kOhm res_high_po with 2 pF of cap_mim_m3_1 in series from GATE to VIN. Drawn. |
-| `serldo_div` | VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end, with a trim string of 32 steps of 269.6 Ohm between the legs (each step eight 0.69 um units in parallel), a binary tree of nfet_01v8_lvt switches that takes FB from one of 32 nodes, and the pins' inverters. All pins low select the middle node. |
-| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | Amplifier and divider, with INN on FB. Drawn. |
-| `serldo` | VIN VSS VREF VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | Bias, core and pass device, with VTOP on VOUT. Drawn as a macro of the three leaves. |
+| `serldo_div` | VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end, with a trim string of 32 steps of 269.6 Ohm between the legs (each step eight 0.69 um units in parallel), a binary tree of nfet_01v8_lvt switches that takes FB from one of 32 nodes, and the pins' inverters. All pins low select the middle node. SENSE is the node one unit above the string, 0.569 of VTOP. |
+| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | Amplifier and divider, with INN on FB. Drawn. |
+| `serldo_pg` | VIN VSS REF SENSE IB PG | Power-good comparator: an nfet_01v8_lvt pair on an NMOS tail, lvt PMOS loads with cross-coupled devices for hysteresis, an output stage and a push-pull buffer at VIN levels. PG is held low until the pair's own current flows. Drawn. |
+| `serldo` | VIN VSS VREF VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG | Bias, core, pass device and power-good monitor, with VTOP on VOUT, REF on VREF and the monitor last. Drawn as a macro of the four leaves. |
 
 No schematic carries wire loads, because every leaf is simulated from its extraction. The devices were sized from the gm/ID tables that `make gmid` writes to `build/gmid/` (nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, L from 0.15 um to 20 um).
 
@@ -107,17 +118,18 @@ Every leaf is drawn by its own gdstk script under `layout/`, and `make gds` writ
 | Cell | Size | Configuration | Arrangement |
 |---|---|---|---|
 | `serldo_core` | 174.9 um by 112.7 um (19,706 um2) | `signoff/core.toml` | see below |
-| `serldo_bias` | 24.5 um by 126.5 um (3,101 um2) | `signoff/bias.toml` | Four 0.35 um by 120 um legs side by side with a dummy at each side, in a p-tap ring. XM1 in the middle of a three-by-three grid of its eight XM2 units, with dummies at the row ends, so that both centroids coincide. The eight start-up copies in rows of their own with dummies. The lvt mirror as 2/8 halves, XM3 XM4 XM5 over XM5 XM4 XM3 with dummies, and the latch row above it, in an n-well with its ring. |
+| `serldo_bias` | 24.5 um by 126.5 um (3,101 um2) | `signoff/bias.toml` | Four 0.35 um by 120 um legs side by side with a dummy at each side, in a p-tap ring. XM1 in the middle of a three-by-three grid of its eight XM2 units, with dummies at the row ends, so that both centroids coincide. The eight start-up copies in rows of their own with dummies. The lvt mirror as 2/8 halves, XM3 XM4 XM5 over XM5 XM4 XM3 with dummies (XM6, IBPG's half, in place of the upper row's right dummy), and the latch row above it, in an n-well with its ring. |
 | `serldo_pass` | 68.6 um by 103.4 um (7,093 um2) | `signoff/pass.toml` | The pass device as 16 fingers of 10/0.18 in an n-well on VIN with its ring, sources and drains strapped in 4.5 um of met2. Cc as four 33 um by 33 um MIM units on one VOUT plate. The snubber's 32 um MIM over its resistor, sixteen 0.69 um by 26.25 um units in series in an n-well at VIN. |
-| `serldo` | 275.0 um by 138.1 um (37,965 um2) | `signoff/macro.toml` | The three leaves as references, bias, core and pass from left to right, described below |
+| `serldo_pg` | 31.1 um by 51.6 um (1,610 um2) | `signoff/pg.toml` | The input pair as 4/4 halves in A B B A with a dummy at each end, and the bias, mirror, hold capacitor and buffer NMOS in a p-tap ring. The diode loads and the cross-coupled loads each between their own dummies, and the output copies, hold devices and buffer PMOS, in one n-well with its ring. The port trunks run PG, IB, SENSE and REF to the top edge, with PG farthest from REF |
+| `serldo` | 309.1 um by 141.7 um (43,785 um2) | `signoff/macro.toml` | The four leaves as references, monitor, bias, core and pass from left to right, described below |
 
 ![serldo macro layout](doc/img/serldo.png)
 
-The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the pin) and under a VIN rail in met3, which met2 risers join to the rings of the bias and the core and which the pass's own VIN strap runs into. The core's met4 trunks for IB, OUT and CC rise through the VIN rail to met3 rows above it. IB runs across to the bias, and OUT (GATE) and CC drop in met4 through the 4 um gap between the core and the pass to the pass's ports. VTOP is joined to VOUT at the pass device's drain strap by its own sense wire, so the divider senses VOUT where the output current leaves the pass device. The pins are at the edges: VIN along the top, VSS along the bottom under the bias and the core, VOUT along the bottom under the Cc plate, VREF at the top, straight above the core's INP trunk, and TRIM0 to TRIM4 at the top above the core's trim block.
+The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the pin) and under a VIN rail in met3, which met2 risers join to the rings of the monitor, the bias and the core and which the pass's own VIN strap runs into. The core's met4 trunks for IB, OUT and CC rise through the VIN rail to met3 rows above it. IB runs across to the bias, and OUT (GATE) and CC drop in met4 through the 4 um gap between the core and the pass to the pass's ports. Three more rows carry the bias's IBPG, the core's SENSE and VREF across to the monitor's ports. VTOP is joined to VOUT at the pass device's drain strap by its own sense wire, so the divider senses VOUT where the output current leaves the pass device. The pins are at the edges: VIN along the top, VSS along the bottom under the monitor, the bias and the core, VOUT along the bottom under the Cc plate, VREF at the top, straight above the core's INP trunk, TRIM0 to TRIM4 at the top above the core's trim block, and PG at the top above the monitor.
 
-`layout/serldo.py` also writes the LEF view (`lef/serldo.lef`, CLASS BLOCK, committed and checked against the one just built by `make gds`). Its pins are VIN and VOUT (met3, USE POWER), VSS (met3, USE GROUND), VREF (met4, USE ANALOG) and TRIM0 to TRIM4 (met4, USE SIGNAL), and every leaf's metal on li1 to met4, and every macro wire that is not a pin, is under an obstruction. `make lef` copies a newly built view over the committed one.
+`layout/serldo.py` also writes the LEF view (`lef/serldo.lef`, CLASS BLOCK, committed and checked against the one just built by `make gds`). Its pins are VIN and VOUT (met3, USE POWER), VSS (met3, USE GROUND), VREF (met4, USE ANALOG), TRIM0 to TRIM4 (met4, USE SIGNAL) and PG (met4, OUTPUT, USE SIGNAL), and every leaf's metal on li1 to met4, and every macro wire that is not a pin, is under an obstruction. `make lef` copies a newly built view over the committed one.
 
-`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (442 devices and 9 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`. In the macro's flat extraction the wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC and 107 fF on IB.
+`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (465 devices and 10 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`. In the macro's flat extraction the wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC, 109 fF on IB and 71 fF on VREF (`signoff run signoff/macro.toml`). VREF's row runs beside SENSE's for most of its length (16 fF between them), and no transient of the regulator's rows simulates the macro's wiring.
 
 ### The core
 
@@ -139,9 +151,10 @@ The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the
 | Configuration | Row | Limit | Figure | Where |
 |---|---|---|---|---|
 | `signoff/pass.toml` | gate_headroom: V(GATE) that carries 500 uA at VIN 1.6 V and VOUT 1.2 V | at least 0.35 V (the amplifier's output floor) | 0.528 V | ss_cold |
-| `signoff/bias.toml` | bias_current_ramp: IB at the end of a 10 us supply ramp into the amplifier's input diode | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot |
+| `signoff/bias.toml` | bias_current_ramp: IB at the end of a 10 us supply ramp into the amplifier's input diode, IBPG into the comparator's | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot |
+| `signoff/pg.toml` | pg_cell_threshold: SENSE above REF at which the comparator's output rises, its bias from an 80 nA source | 0 mV to 20 mV | 8.05 mV to 9.95 mV | ff_hot, ss_cold |
 
-The extracted pass cell adds 13.7 fF to GATE (the budget is 150 fF) and 117 fF to CC. Each MIM unit reaches its capm through a met4 frame and three strips rather than a full plate, because Magic counts met4 against the met3 plate through the capm, which shields them in silicon. The pass cell has no VSS port, and its substrate capacitance (238 fF, mostly the n-well) goes to ground through signoff's `untied_substrate` node. The extracted bias cell keeps the names `start` and `running`, which are also labelled in its layout, so the benches' node sets on the latch still reach it. Its wiring is 257 fF, most of it the n-well to VSS.
+The extracted pass cell adds 13.7 fF to GATE (the budget is 150 fF) and 117 fF to CC. Each MIM unit reaches its capm through a met4 frame and three strips rather than a full plate, because Magic counts met4 against the met3 plate through the capm, which shields them in silicon. The pass cell has no VSS port, and its substrate capacitance (238 fF, mostly the n-well) goes to ground through signoff's `untied_substrate` node. The extracted bias cell keeps the names `start` and `running`, which are also labelled in its layout, so the benches' node sets on the latch still reach it. Its wiring is 264 fF, most of it the n-well to VSS. The extracted monitor has 211 fF of wiring.
 
 The extracted leaves are flat, so benches of the regulator probe only the leaves' ports and the nets of `serldo` (such as `xdut.gate`), and `headroom` reaches inside the amplifier with `--schematic`.
 
@@ -182,6 +195,10 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
 | `headroom` | Diagnostic, with `--schematic`: V(GATE), the tail's VSD, the pair's current and the saturation margins of the output sink and cascode |
 | `core_gain` | The core alone: the steepest slope of V(GATE) against FB in a DC sweep |
+| `pg` | Power-good with the output held through 1 Ohm (levels at 1.0 V and 1.2 V, thresholds on a sweep at 1 mV/us, the kick of PG's edge on the amplifier's input, and PG's fall after a 1 us drop to 50 mV below the falling threshold), then with the output free through a supply ramp in `tramp` and a dip to 1.0 V |
+| `pg_threshold` | The rising threshold on a sweep of the held output, one mismatch sample a run |
+| `pg_supply` | The ground current that the monitor adds, read through sources on its supply and its bias copy |
+| `pg_cell` | The comparator alone: SENSE's trip points against REF, with its bias from a current source |
 | `pass_gate` | The pass cell alone: the V(GATE) at which it carries 500 uA at VIN 1.6 V and VOUT 1.2 V, from a DC sweep of GATE |
 | `macro` | The macro alone: VOUT and the ground current at the end of a transient, probed only at the macro's ports |
 | `model` | Command bench: the error-budget model above |

@@ -1,6 +1,6 @@
 # serldo datasheet
 
-serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It regulates 1.20 V from a 1.6 V to 1.95 V supply for loads of 1 uA to 500 uA, with the domain's own 1 nF as its only output capacitance, and draws 3.8 uA of its own at the typical corner. A folded-cascode amplifier with an lvt input pair drives a pfet_01v8 pass device, and the Miller capacitor returns through the amplifier's output cascode, so the start-up is soft and needs no output capacitor beyond the load's. Five TRIM pins move the divider's tap in 32 steps of about 1.06 mV. Every figure outside the section on the trim is for the untrimmed part, with every TRIM pin low.
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It regulates 1.20 V from a 1.6 V to 1.95 V supply for loads of 1 uA to 500 uA, with the domain's own 1 nF as its only output capacitance, and draws 3.9 uA of its own at the typical corner. A folded-cascode amplifier with an lvt input pair drives a pfet_01v8 pass device, and the Miller capacitor returns through the amplifier's output cascode, so the start-up is soft and needs no output capacitor beyond the load's. Five TRIM pins move the divider's tap in 32 steps of about 1.06 mV, and a power-good output (PG) tells the domain when VOUT is valid. Every figure outside the section on the trim is for the untrimmed part, with every TRIM pin low.
 
 ## Pins
 
@@ -11,6 +11,7 @@ serldo is a capless low-dropout regulator for the always-on retention domain of 
 | VREF | input | 0.6 V reference, from a source of up to 50 kOhm (the impedance of every testbench). The pin draws no DC current. |
 | VOUT | output | 1.20 V to the retention domain, which must hold its 1 nF on this node |
 | TRIM0 to TRIM4 | input | Trim code, static CMOS inputs at VIN levels with no pull-up or pull-down. Tie each pin to VIN or VSS. All low is the untrimmed part. |
+| PG | output | Power-good, push-pull at VIN levels, high while VOUT is valid. Every testbench loads it with 1 pF. |
 
 ## Operating conditions
 
@@ -28,7 +29,7 @@ Every figure names its source and the run that made it. All runs were made on 20
 
 | Source | Meaning |
 |---|---|
-| extracted leaves | serldo_bias, serldo_core and serldo_pass, each simulated from its own drawn layout, extracted by Magic with capacitance only |
+| extracted leaves | serldo_bias, serldo_core, serldo_pass and serldo_pg, each simulated from its own drawn layout, extracted by Magic with capacitance only |
 | extracted macro | the whole macro `serldo`, extracted flat by Magic with capacitance only, wiring between the leaves included |
 | model | the error-budget model (`python3 -m model.budget`), from open-loop ramps of the same extracted leaves |
 | trim bench | the trim procedure (`python3 -m model.trim`) on the 40 seeds of `mc`, closed loop on the same extracted leaves |
@@ -36,12 +37,13 @@ Every figure names its source and the run that made it. All runs were made on 20
 | Run | Command |
 |---|---|
 | R1 | `signoff run signoff/serldo.toml` (SIGNOFF PASS) |
-| R2 | `signoff run signoff/core.toml`, `signoff run signoff/bias.toml` and `signoff run signoff/pass.toml` (each SIGNOFF PASS) |
+| R2 | `signoff run signoff/core.toml`, `signoff run signoff/bias.toml`, `signoff run signoff/pass.toml` and `signoff run signoff/pg.toml` (each SIGNOFF PASS) |
 | R3 | `make datasheet`, which runs `signoff sim` of `loop`, `psrr` and `noise` at the corners named in the Makefile |
 | R4 | `signoff sim signoff/serldo.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at tramp=1e-5 --at tmax=1e-8`, and `signoff sim signoff/serldo.toml brownout --at iload=1e-6,5e-4` (both in `make review`) |
 | R5 | `signoff run signoff/macro.toml` (SIGNOFF PASS) |
+| R6 | `signoff sim tests/cases/serldo_crossings.toml pg` at the six crossings of `make crossings`, 1 uA and 500 uA, 10 us and 1 ms ramps |
 
-R1 to R4 list the three leaves as leaf cells with their layouts, so every bench simulates each leaf from its own extraction, without the macro's wiring between the leaves. R5 simulates the macro's flat extraction. signoff labels every row of R1 "met on the schematic", because that configuration is of kind models. The cells file of each run (`build/signoff/serldo/spec/BENCH/RUN/cells.spice`) shows that each leaf is Magic's extraction.
+R1 to R4 and R6 list the four leaves as leaf cells with their layouts, so every bench simulates each leaf from its own extraction, without the macro's wiring between the leaves. R5 simulates the macro's flat extraction. signoff labels every row of R1 "met on the schematic", because that configuration is of kind models. The cells file of each run (`build/signoff/serldo/spec/BENCH/RUN/cells.spice`) shows that each leaf is Magic's extraction.
 
 ## Electrical characteristics
 
@@ -53,7 +55,7 @@ Min and Max are over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resist
 | Output voltage | no mismatch, 100 uA, the whole macro | 1.19961 | 1.19995 | 1.19995 | V | extracted macro | R5 |
 | Output sigma | mismatch, 40 seeds, 100 uA | 3.71 | 3.78 | 3.84 | mV | extracted leaves | R1 |
 | Output sigma | model, 40 seeds, 100 uA | 3.93 | 4.00 | 4.06 | mV | model | R1 |
-| Ground current | 1 uA load, load excluded | | 3.74 | | uA | extracted leaves | R1 |
+| Ground current | 1 uA load, load excluded, power-good included | | 3.93 | | uA | extracted leaves | R1 |
 | Start-up time to within 2% | 0 to 1.6 V in 10 us, 500 uA | 45.7 | 58.5 | 78.1 | us | extracted leaves | R1 |
 | Start-up peak | 0 to 1.6 V in 10 us, 500 uA | 1.1994 | 1.1999 | 1.1999 | V | extracted leaves | R1 |
 | Start-up peak | 0 to 1.6 V in 1 ms, 500 uA | 1.214 | 1.229 | 1.235 | V | extracted leaves | R1 |
@@ -68,7 +70,7 @@ Min and Max are over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resist
 | Supply rejection | 10 kHz, 500 uA | 34.2 | 35.1 | 35.1 | dB | extracted leaves | R1 |
 | Supply rejection | 1 kHz, 500 uA | 52.5 | 53.8 | 53.8 | dB | extracted leaves | R3 |
 
-Supply rejection is least near 1 MHz, 14.1 dB at ff_hot, 14.6 dB at tt and 14.7 dB at ss_cold at 500 uA (R3, 20 points a decade), and it rises again above that. The ground current is held at tt by the specification. At a 1 uA load it is 3.15 uA at ss_cold and 4.56 uA at ff_hot (`signoff sim signoff/serldo.toml reg --corner ss_cold,ff_hot --at iload=1e-6`). The DC loop gain at ff_hot and 1 uA (55.0 dB) is under the 60 dB of the design budget, because the lvt mirror and its cascode share only 0.37 V above GATE there. The error budget below shows that the finite gain costs 0.42 mV at the output at that corner.
+Supply rejection is least near 1 MHz, 14.1 dB at ff_hot, 14.6 dB at tt and 14.7 dB at ss_cold at 500 uA (R3, 20 points a decade), and it rises again above that. The ground current is held at tt by the specification. At a 1 uA load it is 3.30 uA at ss_cold and 4.82 uA at ff_hot (`signoff sim signoff/serldo.toml reg --corner ss_cold,ff_hot --at iload=1e-6`). The DC loop gain at ff_hot and 1 uA (55.0 dB) is under the 60 dB of the design budget, because the lvt mirror and its cascode share only 0.37 V above GATE there. The error budget below shows that the finite gain costs 0.42 mV at the output at that corner.
 
 ## Error budget
 
@@ -153,6 +155,28 @@ The model predicts the trimmed sigma from four terms, in root-sum-square. Roundi
 
 The model is 7% to 22% above the bench. Most of the prediction is the rounding term, which assumes residuals spread evenly over a step, and the sample sigma of 40 such residuals scatters by about 7%.
 
+## Power-good
+
+PG goes high when VOUT rises past about 1.07 V and low when it falls past about 1.04 V. A comparator with hysteresis watches SENSE, the divider's node one unit above the trim string (0.569 of VOUT whatever the trim code), against VREF. Its input pair is nfet_01v8_lvt on an NMOS tail fed by a half copy of the bias current, so it works with its sources near 0.2 V from VIN of about 0.9 V up, which a slow supply ramp needs, since VOUT then passes the threshold in dropout at VIN near 1.08 V. Cross-coupled loads give the hysteresis, and a three-inverter buffer on VIN drives PG. PG is held low until the pair's own current flows, so it cannot come up high while the bias starts.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Rising threshold, VOUT | held output swept up at 1 mV/us | 1.0702 | 1.0734 | 1.0751 | V | extracted leaves | R1 |
+| Falling threshold, VOUT | held output swept down at 1 mV/us | 1.0353 | 1.0368 | 1.0402 | V | extracted leaves | R1 |
+| Hysteresis | | 30.0 | 36.7 | 39.7 | mV | extracted leaves | R1 |
+| Rising threshold, mean less and plus 3 sigma | mismatch, the 40 seeds of `mc` | 1.0589 | | 1.0901 | V | extracted leaves | R1 |
+| Rising threshold sigma | mismatch, 40 seeds | 3.99 | 4.41 | 4.75 | mV | extracted leaves | R1 |
+| PG high after VOUT passes the rising threshold | 10 us and 1 ms supply ramps, 1 uA and 500 uA | 1.6 | 3.6 | 4.6 | us | extracted leaves | R1 |
+| PG low after a fall of VOUT | 1.2 V to 50 mV below the falling threshold in 1 us, from the start of the fall | 2.8 | 3.3 | 4.0 | us | extracted leaves | R1 |
+| PG low in a supply dip to 1.0 V | after VOUT passes the falling threshold, 1 uA and 500 uA | 1.4 | 2.7 | 3.9 | us | extracted leaves | R1 |
+| Highest PG before VOUT reaches 1.04 V | VIN from 0.9 V up, 10 us and 1 ms ramps | | | 0.00008 | VIN | extracted leaves | R1 |
+| Move of the amplifier's input at a PG edge | VREF less FB, doubled to the output | 0.44 | 0.46 | 0.57 | mV | extracted leaves | R1 |
+| Supply current of the monitor | 1 uA load, its bias copy included | 146 | 193 | 264 | nA | extracted leaves | R1 (tt), `signoff sim signoff/serldo.toml pg_supply --corner ss_cold,ff_hot` |
+
+The thresholds do not move with the trim code, because SENSE is taken above the trim string. At VIN below 0.9 V PG is not specified. In every start-up run PG stayed under 0.2 VIN from VIN of 0.40 V up and under 0.12 V at any VIN until VOUT reached 1.04 V (R1), so a domain that reads PG at VIN of 0.4 V or more sees it low. On the 10 us ramp VOUT rises fast, and PG goes high with VOUT at 1.11 V to 1.12 V, after its delay. At the six crossings of process, supply, temperature and passives every power-good figure above stayed within its row (R6): rising threshold 1.070 V to 1.076 V, PG high within 4.1 us, low within 3.6 us after the fall and within 3.2 us in the dip.
+
+The kick row doubles the spike on the amplifier's input, which the loop's bandwidth of tens of kHz filters, so it bounds the move of VOUT from above. It comes from the leaves' own extraction and leaves out the macro's wiring, where VREF's row runs beside SENSE's for most of its length (16 fF, R5).
+
 ## Output noise
 
 The output noise is an estimate from `.noise` on the regulating operating point, with the reference's and the load's own noise left out (R3). The kit's res_high_po was checked once in `.noise` and gives exactly sqrt(4kTR) of thermal noise, with no flicker noise.
@@ -175,15 +199,16 @@ The amplifier runs at tens of nA a branch, so its thermal noise dominates above 
 
 ## Layout
 
-serldo is delivered as a drawn macro of 275.0 um by 138.1 um (37,965 um2) with its LEF view (`lef/serldo.lef`, CLASS BLOCK). It uses li1 to met4, and its wells are tied inside. Every routing layer over the macro is blocked in the LEF except at the pins.
+serldo is delivered as a drawn macro of 309.1 um by 141.7 um (43,785 um2) with its LEF view (`lef/serldo.lef`, CLASS BLOCK). It uses li1 to met4, and its wells are tied inside. Every routing layer over the macro is blocked in the LEF except at the pins.
 
 | Pin | Layer | Edge | LEF use and direction |
 |---|---|---|---|
 | VIN | met3, 3 um wide | top, the whole width | POWER, INOUT |
-| VSS | met3, 1.6 um wide | bottom, under the bias and the core | GROUND, INOUT |
+| VSS | met3, 1.6 um wide | bottom, under the monitor, the bias and the core | GROUND, INOUT |
 | VREF | met4, 0.4 um wide | top, above the core | ANALOG, INPUT |
 | VOUT | met3, 64.6 um wide | bottom, under the pass cell | POWER, INOUT |
 | TRIM0 to TRIM4 | met4, 0.4 um wide at a 4 um pitch | top, above the core's trim block | SIGNAL, INPUT |
+| PG | met4, 0.4 um wide | top, above the monitor at the left | SIGNAL, OUTPUT |
 
 The divider senses VOUT at the pass device's drain by its own wire, so a drop along the domain's supply wiring beyond the VOUT pin is not regulated out. Bring the domain's VOUT wiring to the pin on a wide strap.
 
@@ -191,7 +216,7 @@ The divider senses VOUT at the pass device's drain by its own wire, so a drop al
 
 ## Plots
 
-All plots come from `make datasheet` (R3, with the `mc` and `model` runs at tt and the `trim` runs at the three corners that it makes), drawn by `tools/datasheet_plots.py`. The layout pictures are drawn by `make layout-png`.
+All plots come from `make datasheet` (R3, with the `mc` and `model` runs at tt, the `trim` runs at the three corners and the `pg` runs at 500 uA that it makes), drawn by `tools/datasheet_plots.py`. The layout pictures are drawn by `make layout-png`.
 
 ![Start-up](img/startup.png)
 
@@ -204,6 +229,8 @@ All plots come from `make datasheet` (R3, with the `mc` and `model` runs at tt a
 ![Mismatch](img/mismatch.png)
 
 ![Trim](img/trim.png)
+
+![Power-good](img/power_good.png)
 
 ![Output noise](img/noise.png)
 
