@@ -229,6 +229,28 @@ def drop(d, pin, y):
     d.rect("met1", pin[0], min(pin[1], y), pin[2], max(pin[3], y))
 
 
+def extend_pin(d, pin, upward):
+    """Runs a contact row's met1 0.32 um away from its gate and returns the extension, for a via.
+
+    The devices of 0.15 um have their two contact rows 0.15 um apart, and a via pad on the row itself
+    would come within 0.135 um of the other row.
+    """
+    if upward:
+        d.rect("met1", pin[0], pin[3] - 100, pin[2], pin[3] + 320)
+        return (pin[0], pin[3], pin[2], pin[3] + 320)
+    d.rect("met1", pin[0], pin[1] - 320, pin[2], pin[1] + 100)
+    return (pin[0], pin[1] - 320, pin[2], pin[1])
+
+
+def rise_to_met4(d, x, y, top):
+    """Via2 and via3 stacked at (x, y) on a met2 wire, and a met4 trunk from there up to height top."""
+    d.via2(x, y)
+    d.via3(x, y)
+    # Stretch the met3 between the stacked vias: their pads alone hold 0.16 um2, under the 0.24 um2 minimum.
+    d.rect("met3", x - 200, y - 350, x + 200, y + 350)
+    d.rect("met4", x - TRACK // 2, y - 200, x + TRACK // 2, top)
+
+
 class Wiring:
     """Met2 stubs from pins to met3 tracks, and met4 trunks between tracks.
 

@@ -3,8 +3,8 @@
 
 import argparse
 
-from draw import (NWELL_TAP, TAP, TRACK, Drawing, Slot, Wiring, draw_resistor, draw_resistor_implants, draw_row, drop,
-                  joint, place_row, ring_beside, ring_tap, tie, write_gds)
+from draw import (NWELL_TAP, TAP, Drawing, Slot, Wiring, draw_resistor, draw_resistor_implants, draw_row, drop, joint,
+                  place_row, ring_beside, ring_tap, rise_to_met4, tie, write_gds)
 
 
 # device slots
@@ -226,11 +226,7 @@ def build():
     ibpg_y = (ibpg_pin[1] + ibpg_pin[3]) // 2
     assert ibpg_pin[0] <= ibpg_x - 150 and ibpg_x + 150 <= ibpg_pin[2], "IBPG's via is off the drain of XM6"
     d.via1(ibpg_x, ibpg_y)
-    d.via2(ibpg_x, ibpg_y)
-    d.via3(ibpg_x, ibpg_y)
-    # Stretch the met3 between the stacked via2 and via3: their pads alone hold 0.16 um2, under the 0.24 um2 minimum.
-    d.rect("met3", ibpg_x - 200, ibpg_y - 350, ibpg_x + 200, ibpg_y + 350)
-    d.rect("met4", ibpg_x - TRACK // 2, ibpg_y - 200, ibpg_x + TRACK // 2, top)
+    rise_to_met4(d, ibpg_x, ibpg_y, top)
 
     # label the ports, and start and running for the benches' nodesets
     d.label("met4", ib_x, (ib_box[1] + ib_box[3]) // 2, "IB")

@@ -4,7 +4,8 @@
 import argparse
 
 from draw import (NWELL_TAP, PITCH, STRIP_LENGTH, STRIP_WIDTH, TAP, TRACK, Drawing, Slot, Wiring, draw_resistor,
-                  draw_resistor_implants, draw_row, drop, place_row, switch_column, tie, via_grid, write_gds)
+                  draw_resistor_implants, draw_row, drop, extend_pin, place_row, rise_to_met4, switch_column, tie,
+                  via_grid, write_gds)
 
 # pin of each code bit, bit 0 first
 TRIM_PINS = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
@@ -260,13 +261,12 @@ def draw_inverters(d, wiring, x0, y0):
     # gates and outputs to the channel; an output's via stands off its contact, since a via pad on the
     # contact itself comes within 0.135 um of the other contact across the short gate
     for bit in range(5):
-        top, bottom = nmos[bit].pins["top"], pmos[bit].pins["bottom"]
-        d.rect("met1", top[0], top[3] - 100, top[2], top[3] + 320)
-        d.rect("met1", bottom[0], bottom[1] - 320, bottom[2], bottom[1] + 100)
+        top = extend_pin(d, nmos[bit].pins["top"], True)
+        bottom = extend_pin(d, pmos[bit].pins["bottom"], False)
         for slot in (nmos[bit], pmos[bit]):
             wiring.stub(slot.pins["headL"], "trim", f"trim{bit}")
-        wiring.stub((top[0], top[3], top[2], top[3] + 320), "trim", f"trim{bit}_n")
-        wiring.stub((bottom[0], bottom[1] - 320, bottom[2], bottom[1]), "trim", f"trim{bit}_n")
+        wiring.stub(top, "trim", f"trim{bit}_n")
+        wiring.stub(bottom, "trim", f"trim{bit}_n")
     return n_ring, well, [slot.x for slot in nmos]
 
 
@@ -572,11 +572,7 @@ def build():
     sense_x = (pin_x[-1] + fb_x) // 2 // 10 * 10
     sense_y = sense_pad[1] + 1000
     d.rect("met2", (sense_pad[0] + sense_pad[2]) // 2, sense_y - 160, sense_x, sense_y + 160)
-    d.via2(sense_x, sense_y)
-    d.via3(sense_x, sense_y)
-    # Stretch the met3 between the stacked via2 and via3: their pads alone hold 0.16 um2, under the 0.24 um2 minimum.
-    d.rect("met3", sense_x - 200, sense_y - 350, sense_x + 200, sense_y + 350)
-    d.rect("met4", sense_x - TRACK // 2, sense_y - 200, sense_x + TRACK // 2, top)
+    rise_to_met4(d, sense_x, sense_y, top)
     d.label("met4", sense_x, top - 500, "SENSE")
     return d.cell
 

@@ -3,7 +3,8 @@
 
 import argparse
 
-from draw import NWELL_TAP, TAP, TRACK, Drawing, Slot, Wiring, draw_row, drop, place_row, tie, write_gds
+from draw import (NWELL_TAP, TAP, TRACK, Drawing, Slot, Wiring, draw_row, drop, extend_pin, place_row, tie,
+                  write_gds)
 
 PORT_PITCH = 2500      # met4 port trunks at the top edge, 2.1 um apart
 TRUNK_PITCH = 800
@@ -11,19 +12,6 @@ TRUNK_PITCH = 800
 
 def dummy(name, width, length, net, side):
     return Slot(name, width, [length], net, net, net, head=side, dummy=True)
-
-
-def extend_pin(d, pin, upward):
-    """Runs a contact row's met1 0.32 um away from its gate and returns the extension, for a via.
-
-    The devices of 0.15 um have their two contact rows 0.15 um apart, and a via pad on the row itself
-    would come within 0.135 um of the other row.
-    """
-    if upward:
-        d.rect("met1", pin[0], pin[3] - 100, pin[2], pin[3] + 320)
-        return (pin[0], pin[3], pin[2], pin[3] + 320)
-    d.rect("met1", pin[0], pin[1] - 320, pin[2], pin[1] + 100)
-    return (pin[0], pin[1] - 320, pin[2], pin[1])
 
 
 def build():
