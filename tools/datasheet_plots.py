@@ -194,7 +194,8 @@ def plot_power_good(runs, out):
     for axis, (ramp, (label, end)) in zip(axes, ramps.items()):
         for corner in CORNERS:
             raw = read_raw(run_folder(runs, "pg", f"{corner}_iload_0.0005_tramp_{ramp}") / "pg_startup.raw")
-            time = raw.real("time")
+            # the bench runs 150 us past the ramp to its dip, and 100 us past the dip
+            time = scale_to(raw, "time", float(ramp) + 250e-6)
             shown = time <= end
             time = time[shown] * 1e6
             axis.plot(time, raw.real("v(vin)")[shown], color="gray", lw=0.9, ls="--")
