@@ -65,7 +65,8 @@ if (t_rise > 0) & (t_fall > 0)
   echo "hysteresis_mv = $&hysteresis"
 
   * kick of the rising edge on the amplifier's input, VREF - FB, against its straight trend
-  * from 1 us before to 4 us after the edge; doubled, it is the move of VOUT in regulation
+  * from 1 us before to 4 us after the edge; doubled, it bounds the move of VOUT in regulation,
+  * since the loop's bandwidth of tens of kHz filters the spike
   let before = t_rise - 1u
   let after = t_rise + 4u
   let difference = v(vref) - v(xdut.fb)
