@@ -46,7 +46,7 @@ signoff: gmid gds
 # continuous integration
 check: gmid gds test signoff
 	@echo "make: open items in signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # review runs, recorded in doc/design_review.rst
 review: gds
@@ -58,13 +58,13 @@ review: gds
 		signoff sim signoff/serldo.toml startup_late_bias --corner $$corner --at tlate=1e-5,3e-5 | tee build/review/startup_late_bias_$$corner.txt; \
 	done
 	signoff sim signoff/serldo.toml loop --corner ss_cold --at vdd=1.95 | tee build/review/loop_ss_cold_1v95.txt
-	signoff sim signoff/serldo.toml brownout --at iload=1e-6,5e-4 | tee build/review/brownout.txt
+	signoff sim signoff/serldo.toml clamp --schematic --corner tt,ss_cold,ff_hot --at slew=0.1,0.2,0.3,0.5 | tee build/review/clamp.txt
 
 # corner crossings, outside CI
 CROSSINGS := ff_hot_lowv,ss_hot,ff_cold,ss_cold_rclow,ff_hot_rchigh,tt_rchigh
 crossings: gds
 	mkdir -p build/crossings
-	for bench in reg startup loop step bias line pg; do \
+	for bench in reg startup loop step bias line pg brownout; do \
 		signoff sim tests/cases/serldo_crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.txt; \
 	done
 
@@ -80,6 +80,7 @@ datasheet: gds layout-png
 	signoff sim signoff/serldo.toml noise --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4
 	signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot
 	signoff sim signoff/serldo.toml pg --corner tt,ss_cold,ff_hot --at iload=5e-4 --at tramp=1e-5,1e-3
+	signoff sim signoff/serldo.toml brownout --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4 --at vdip=1.0
 	python3 tools/datasheet_plots.py build/signoff --out doc/img
 
 # the model against mc seed by seed, from the last signoff run of the regulator, outside CI

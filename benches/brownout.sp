@@ -1,4 +1,4 @@
-serldo recovery from a supply dip below dropout
+serldo recovery from a supply dip
 
 .param iload=1e-6
 .param rload={1.2/iload}
@@ -25,13 +25,20 @@ Rload vout 0 {rload}
 
 .control
 set num_threads=1
-save vout
+save vout vin
 tran 0.02u 400u 0 0.05u
 
-* peak after the supply returns, and the time to stay within 2% again
-meas tran v_peak max v(vout) from=201u to=400u
-let outside = (vout lt 1.176) | (vout gt 1.224)
+* write the waveforms for the datasheet
+set filetype=ascii
+write brownout.raw time vout vin
+
+* peak from the start of the dip, and the time to stay within 2% again after the supply returns
+meas tran v_peak max v(vout) from=150u to=400u
+let outside = ((vout lt 1.176) | (vout gt 1.224)) & (time gt 201e-6)
 let recover_us = (vecmax(time * outside) - 201e-6) * 1e6
+if recover_us < 0
+  let recover_us = 0
+end
 echo "brownout_peak_v = $&v_peak"
 echo "recover_us = $&recover_us"
 .endc

@@ -4,8 +4,8 @@
 import argparse
 
 from draw import (NWELL_TAP, PITCH, STRIP_LENGTH, STRIP_WIDTH, TAP, TRACK, Drawing, Slot, Wiring, draw_resistor,
-                  draw_resistor_implants, draw_row, drop, extend_pin, place_row, rise_to_met4, switch_column, tie,
-                  via_grid, write_gds)
+                  draw_resistor_implants, draw_row, drop, extend_pin, joint, place_row, ring_beside, rise_to_met4,
+                  switch_column, tie, via_grid, write_gds)
 
 # pin of each code bit, bit 0 first
 TRIM_PINS = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
@@ -24,6 +24,7 @@ TAP_OFFSET = 600
 FIELD_SPACE = 600      # ring or tap strip to the units or switches inside
 LEVEL_PITCH = 2000
 INVERTER_PITCH = 4000
+CLAMP_MIM = 12000      # the clamp's sense capacitor, square
 
 
 def n_slot(name, gate, top, **options):
@@ -268,6 +269,128 @@ def draw_inverters(d, wiring, x0, y0):
         wiring.stub(top, "trim", f"trim{bit}_n")
         wiring.stub(bottom, "trim", f"trim{bit}_n")
     return n_ring, well, [slot.x for slot in nmos]
+
+
+def centre(pin):
+    return (pin[0] + pin[2]) // 2, (pin[1] + pin[3]) // 2
+
+
+def draw_clamp(d, wiring, nring, amp_well, trunk_x, head_y):
+    """Overshoot clamp right of the NMOS bank, below the first channel.
+
+    The PMOS sit in an n-well at the bottom and the NMOS above them, in a p-tap ring that shares
+    the bank ring's right side, so that D, TRIP and vbl meet across the gap between the two. The
+    sense capacitor sits over the bank's right end, below the bank's gate heads at head_y.
+    Returns the capacitor's met3 bottom plate, for VTOP.
+    """
+    # PMOS: the rest source, the bias diode and the trip source on one lvt gate line, and the pull-up
+    lvt = [Slot("xi0", 1000, [20000], "vbl", "VIN", "D", share=True),
+           Slot("xmbd", 1000, [20000], "vbl", "VIN", "vbl", share=True),
+           Slot("xmt", 5000, [20000], "vbl", "VIN", "TRIP", head="R")]
+    xi0, xmbd, xmt = lvt
+    xmu = Slot("xmu", 2000, [500], "TRIP", "OUT", "VIN", head="L")
+    well_x0 = nring[2] + 1000 + NWELL_TAP + TAP
+
+    # Start the well 0.7 um above the bank ring's inner edge: the macro's VSS rail covers the core's
+    # bottom edge in met1, and the well's VIN ring must stay clear of it.
+    well_y0 = nring[1] + TAP + 700
+    well_x1 = place_row(lvt + [xmu], well_x0 + FIELD_SPACE) + FIELD_SPACE
+    p_top = draw_row(d, lvt, well_y0 + 700, "p", lvt=True)
+
+    # Align the pull-up's top with the row's, so that its gate meets TRIP at the drain of XMT.
+    draw_row(d, [xmu], p_top - xmu.height(), "p")
+    well = d.ring(well_x0, well_y0, well_x1, p_top + 700, "n")
+    for slot in lvt:
+        drop(d, slot.pins["bottom"], well[1] + 205)
+    drop(d, xmu.pins["top"], well[3] - 205)
+
+    # NMOS: the diode and its copy on one gate, and the three bias units in series
+    nmos = [Slot("xmd", 1000, [2000], "D", "D", "VSS", head="L", share=True),
+            Slot("xmv", 1000, [2000], "D", "TRIP", "VSS"),
+            Slot("xmba", 500, [20000], "IB", "vbl", "mb_mid", head="L", share=True),
+            Slot("xmbb", 500, [20000], "IB", "mb_low", "mb_mid", share=True),
+            Slot("xmbc", 500, [20000], "IB", "mb_low", "VSS")]
+    xmd, xmv, xmba, xmbb, xmbc = nmos
+    ring_y0 = well[3] + NWELL_TAP + 1000 + TAP
+    n_x1 = place_row(nmos, nring[2] + FIELD_SPACE) + FIELD_SPACE
+    n_top = draw_row(d, nmos, ring_y0 + 700, "n")
+    n_ring = ring_beside(d, nring[2], ring_y0, n_x1, n_top + 700, "p")
+    drop(d, xmbc.pins["top"], n_ring[3] - 205)
+    d.rect("met1", xmba.pins["top"][0], xmba.pins["top"][1], xmbb.pins["top"][2], xmbb.pins["top"][3])
+    d.rect("met1", xmbb.pins["bottom"][0], xmbb.pins["bottom"][1], xmbc.pins["bottom"][2], xmbc.pins["bottom"][3])
+
+    # tie the sources of XMD and XMV to the bank's ring
+    sources = xmv.pins["top"]
+    d.rect("met1", nring[2] - TAP // 2, sources[1], sources[2], sources[3])
+
+    # tie the well to the amplifier's well, up beside the NMOS ring and along the amplifier well's bottom strip
+    strap_x = n_ring[2] + 1000
+    d.rect("met1", strap_x, well[3] - TAP, strap_x + 1000, amp_well[1] + TAP)
+    d.rect("met1", amp_well[2] - TAP, amp_well[1], strap_x + 1000, amp_well[1] + TAP)
+
+    # D: the diode's gate to its drain, then met2 past the drain of XI0 down to the capacitor's stack
+    head = xmd.pins["headL"]
+    joint(d, xmd.pins["bottom"], head, head[0], head[2])
+    sense_x, sense_y = centre(xmd.pins["bottom"])
+    rest_x, rest_y = centre(xi0.pins["top"])
+    mim_y1 = head_y - 600
+    mim_y0 = mim_y1 - CLAMP_MIM
+    stack_y = mim_y1 - 600
+    d.via1(sense_x, sense_y)
+    d.via1(rest_x, rest_y)
+    d.rect("met2", sense_x - 150, stack_y - 185, sense_x + 150, sense_y + 160)
+    d.rect("met2", sense_x - 150, rest_y - 160, rest_x + 150, rest_y + 160)
+    rise_to_met4(d, sense_x, stack_y, stack_y + 200)
+
+    # draw the capacitor, its top plate reached in met4 from the stack
+    mim_x0 = nring[2] - 1000 - CLAMP_MIM
+    frame = d.mim(mim_x0, mim_y0, CLAMP_MIM, CLAMP_MIM)
+    d.rect("met4", frame[2] - 400, stack_y - 200, sense_x + 200, stack_y + 200)
+
+    # TRIP: the copy's drain to the drain of XMT in met3 across the gap, which vbl crosses in met2
+    trip_x, trip_y = centre(xmv.pins["bottom"])
+    source_x, source_y = xmt.pins["top"][0] + 150, centre(xmt.pins["top"])[1]
+    gap_y = (well[3] + n_ring[1]) // 2
+    for x, y in ((trip_x, trip_y), (source_x, source_y)):
+        d.via1(x, y)
+        d.via2(x, y)
+    d.rect("met3", source_x - 200, source_y - 200, source_x + 200, gap_y + 200)
+    d.rect("met3", trip_x - 200, gap_y - 200, source_x + 200, gap_y + 200)
+    d.rect("met3", trip_x - 200, gap_y - 200, trip_x + 200, trip_y + 200)
+
+    # and on to the pull-up's gate in met1, past the head of XMT
+    bar_x0 = xmt.x + xmt.width + 540
+    joint(d, xmu.pins["headL"], xmt.pins["top"], bar_x0, bar_x0 + 260)
+
+    # vbl: the diode's drain up to the bias units' and down to the gate line's head
+    diode_x, diode_y = centre(xmbd.pins["top"])
+    unit_x, unit_y = centre(xmba.pins["bottom"])
+    gate_x, gate_y = centre(xmt.pins["headR"])
+    for x, y in ((diode_x, diode_y), (unit_x, unit_y), (gate_x, gate_y)):
+        d.via1(x, y)
+    d.rect("met2", diode_x - 150, gate_y - 160, diode_x + 150, unit_y + 160)
+    d.rect("met2", diode_x - 150, unit_y - 160, unit_x + 150, unit_y + 160)
+    d.rect("met2", diode_x - 150, gate_y - 160, gate_x + 150, gate_y + 160)
+
+    # IB: the trunk down to the bias units' head
+    head_x, ib_y = centre(xmba.pins["headL"])
+    d.via1(head_x, ib_y)
+    d.via2(head_x, ib_y)
+    d.rect("met3", trunk_x["IB"] - 200, ib_y - 200, head_x + 200, ib_y + 200)
+    d.via3(trunk_x["IB"], ib_y)
+    d.rect("met4", trunk_x["IB"] - TRACK // 2, ib_y - 200, trunk_x["IB"] + TRACK // 2, wiring.track_y("c1", "IB"))
+
+    # OUT: the pull-up's drain up beside the NMOS ring, across under the first channel and up the OUT trunk
+    out_x, out_y = centre(xmu.pins["bottom"])
+    cross_y = wiring.track_y("c1", "vbnc") - 1200
+    d.via1(out_x, out_y)
+    d.rect("met2", out_x - 150, out_y - 160, out_x + 150, cross_y + 185)
+    d.via2(out_x, cross_y)
+    d.rect("met3", trunk_x["OUT"] - 200, cross_y - 200, out_x + 200, cross_y + 200)
+    d.via3(trunk_x["OUT"], cross_y)
+    d.rect("met4", trunk_x["OUT"] - TRACK // 2, cross_y - 200, trunk_x["OUT"] + TRACK // 2,
+           wiring.track_y("c2", "OUT"))
+    return (mim_x0 - 200, mim_y0 - 200, mim_x0 + CLAMP_MIM + 200, mim_y1 + 200)
 
 
 def build():
@@ -545,6 +668,19 @@ def build():
     # grounds joined
     bridge_y = (nring[1] + nring[3]) // 2
     d.rect("met1", div_ring[2] - 300, bridge_y - 1000, nring[0] + 300, bridge_y + 1000)
+
+    # overshoot clamp
+    plate = draw_clamp(d, wiring, nring, well, trunk_x, (n1_y0 + n1_top) // 2)
+
+    # VTOP to the clamp's capacitor in met3: above the divider's ring, where it clears the r0 and r32 links,
+    # down the divider's right side and across the bank
+    vtop_y = div_ring[3] + 200
+    vtop_column = div_ring[2] - 1200
+    plate_y = (plate[1] + plate[3]) // 2
+    d.via2(vtop_x, vtop_y)
+    d.rect("met3", vtop_x - 200, vtop_y - 200, vtop_column + 200, vtop_y + 200)
+    d.rect("met3", vtop_column - 200, plate_y - 200, vtop_column + 200, vtop_y + 200)
+    d.rect("met3", vtop_column - 200, plate_y - 200, plate[0] + 200, plate_y + 200)
 
     # trunks and ports
     port_trunks = {}

@@ -33,6 +33,7 @@ COMMANDS = {
     "model": "signoff sim signoff/serldo.toml model --corner tt",
     "trim": "signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot",
     "pg": "signoff sim signoff/serldo.toml pg --corner tt,ss_cold,ff_hot --at iload=5e-4 --at tramp=1e-5,1e-3",
+    "brownout": "signoff sim signoff/serldo.toml brownout --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4 --at vdip=1.0",
 }
 CODES = 32
 LOADS = {"1e-06": "1 uA", "0.0005": "500 uA"}
@@ -215,6 +216,30 @@ def plot_power_good(runs, out):
     return save(figure, out, "power_good")
 
 
+def plot_brownout(runs, out):
+    figure, axes = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
+    start, stop = 145, 260
+    for axis, (load, label) in zip(axes, LOADS.items()):
+        for corner in CORNERS:
+            raw = read_raw(run_folder(runs, "brownout", f"{corner}_iload_{load}_vdip_1.0") / "brownout.raw")
+            time = scale_to(raw, "time", 400e-6) * 1e6
+            axis.plot(time, raw.real("v(vin)"), color="gray", lw=0.9, ls="--")
+            axis.plot(time, raw.real("v(vout)"), color=COLORS[corner], lw=1.2)
+        axis.axhline(1.32, color="black", lw=0.6, ls=":")
+        axis.set_ylim(0.9, 2.0)
+        axis.set_ylabel("Voltage (V)")
+        axis.set_title(f"VIN dips to 1.0 V for 50 us and returns in 1 us, {label}", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[-1].set_xlabel("Time (us)")
+    axes[-1].set_xlim(start, stop)
+    corners = [Line2D([], [], color=COLORS[corner], label=corner) for corner in CORNERS]
+    signals = [Line2D([], [], color="black", lw=1.2, label="VOUT"), Line2D([], [], color="gray", lw=0.9, ls="--", label="VIN"),
+               Line2D([], [], color="black", lw=0.6, ls=":", label="1.32 V")]
+    axes[0].legend(handles=corners + signals, loc="upper right", fontsize=7, ncol=2)
+    figure.suptitle(f"Supply dip below dropout ({SOURCE})", fontsize=9)
+    return save(figure, out, "brownout")
+
+
 def plot_load_step(runs, out):
     waves = {corner: read_raw(run_folder(runs, "step", corner) / "step.raw") for corner in CORNERS}
 
@@ -389,6 +414,7 @@ PLOTS = {
     "mismatch": plot_mismatch,
     "trim": plot_trim,
     "power_good": plot_power_good,
+    "brownout": plot_brownout,
 }
 
 
