@@ -150,8 +150,8 @@ Once the specification was met on the drawn core, the plan gained the whole draw
      - Test or run, and what it printed
    * - The overshoot bound could not be met as first planned. A dip of VIN to 1.0 V that returns in 1 us drives VOUT from 1.05 V to 1.30 V in 0.35 us at tt, which leaves about 0.1 us between 1.25 V and 1.32 V. A comparator on 0.1 uA to 0.2 uA needs 0.25 us or more before it can drive a pull-down, no divider tap lies between 1.200 V and 1.371 V, and a clamp on GATE's floor would take the 1.07 V of VSG that 500 uA needs at ss_cold.
      - critical
-     - The bound comes from a mechanism with no static current that the rise itself drives (a transient pull-up of GATE fed by Cc's displacement current at CC, about 6 uA at 0.7 V/us, or the output hold re-armed in dropout), for at most 0.1 uA more ground current. The power-good comparator no longer carries it. Open, closed by the overshoot bound.
-     - ``brownout`` at the three corners, 1 uA and 500 uA, dips to 1.0 V and 1.3 V, peak at most 1.32 V, with ``loop``, ``step``, ``line`` and ``startup`` run again. Not built yet; ``brownout_recovery`` stays in ``signoff/pending``.
+     - The bound comes from a mechanism with no static current that the rise itself drives (a transient pull-up of GATE fed by Cc's displacement current at CC, about 6 uA at 0.7 V/us, or the output hold re-armed in dropout), for at most 0.1 uA more ground current. The power-good comparator no longer carries it. Closed by the overshoot clamp below, a pull-up of GATE that a sense capacitor of its own trips on the rise of VOUT, for 60 nA at tt.
+     - ``brownout_peak`` in ``signoff run signoff/serldo.toml`` at the three corners, 1 uA and 500 uA, dips to 1.0 V and 1.3 V: 1.1995 V to 1.2679 V against 1.32 V, where it was 1.387 V, 1.326 V and 1.408 V at 1 uA in a dip to 1.0 V. ``pm``, ``gain_margin``, ``step``, ``line_peak``, ``startup`` and ``startup_peak_slow`` moved by at most 0.2 deg, 0.01 dB, 0.16 mV, 0.42 mV, 0.07 us and 0.02 mV. ``brownout_recovery`` left ``signoff/pending``.
    * - Power-good is blind on a slow ramp. A PMOS lvt pair at a 0.6 V input needs its sources near 1.3 V plus 0.15 V for the tail at ss_cold, so VIN of 1.45 V or more, while in dropout on the 1 ms ramp VOUT passes 1.067 V at VIN near 1.07 V. PG would rise about 240 us late, and its state in a dip to 1.0 V is undefined.
      - major
      - An nfet_01v8_lvt pair on an NMOS tail mirrored from IB, PG pulled low until the comparator's own tail current flows, and the VIN range over which PG is valid stated in the datasheet. Closed by the power-good monitor below.
@@ -351,3 +351,78 @@ The first loads were 2/16 and 2.4/16, which matched better (1.8 mV of threshold 
 The drawn monitor is 31.1 um by 51.6 um and passes both DRC decks and LVS (22 devices and 6 ports), with 211 fF of wiring. Its own row, SENSE above REF at which the output rises with the bias from an 80 nA source, is 8.05 mV to 9.95 mV over the corners (limit 0 mV to 20 mV). The core's SENSE pin is a met4 trunk from the divider's link between its two upper units to the core's top edge, and the bias's IBPG a met4 trunk from XM6. The core and bias stay DRC- and LVS-clean (404 devices and 14 ports, 32 devices and 4 ports), and ``fault_divider_tap`` is still caught by the core's LVS. ``fault_trim_bit_order`` was remade, because the divider's port line it patches gained SENSE, and it is still caught by trim_sigma at 13.74 mV.
 
 ``pg`` at the six crossings of ``make crossings`` (``signoff sim tests/cases/serldo_crossings.toml pg`` at 1 uA and 500 uA on both ramps) met every power-good row: rising threshold 1.070 V to 1.076 V, falling 1.034 V to 1.040 V, PG high within 4.1 us, low within 3.6 us after the fall and within 3.2 us in the dip, highest PG 0.00009 of VIN before VOUT is valid, and a kick of 0.76 mV at most.
+
+The overshoot clamp
+-------------------
+
+``serldo_clamp`` is a third block of the core, drawn with it and instanced after the amplifier and the divider. A 12 um by 12 um MIM (0.31 pF) from VTOP, the divider's sense of VOUT, carries Cs dVOUT/dt onto node D, an nfet_01v8 diode of 1/2 that a 1/20 pfet_01v8_lvt source holds just conducting. The diode's copy pulls the node TRIP against a source five times its rest current, so TRIP falls once VOUT rises faster than about 0.2 V/us, and a pfet_01v8 of 2/0.5 then pulls GATE towards VIN, which turns the pass device off. VOUT then rises near the trip rate until the loop takes over, which it can at that rate. The clamp's bias is its own, a 1/20 lvt diode fed from IB by three 0.5/20 NMOS in series, because the amplifier's pfet_01v8 bias has no headroom at VIN = 1.0 V and ss_cold (``doc/failures/clamp-bias-starved-in-dip.md``). The soft start rises at 0.02 V/us to 0.03 V/us and does not trip it, and neither does any row's small signal. The figures come from ``signoff run`` of every configuration on the commit that added the clamp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (tt, ss_cold, ff_hot)
+     - With the monitor
+     - With the clamp
+     - Budget
+   * - Peak in a dip to 1.0 V for 50 us, back in 1 us, 1 uA
+     - 1.387, 1.326, 1.408 V
+     - 1.2012, 1.2003, 1.2080 V
+     - 1.32 V
+   * - Peak in a dip to 1.0 V, 500 uA; to 1.3 V, 1 uA and 500 uA
+     - 1.297 V at most (1.0 V)
+     - 1.1999 V at most; 1.2224 V at most; 1.2579, 1.2679, 1.2644 V
+     - 1.32 V
+   * - Ground current at tt and 1 uA
+     - 3.933 uA
+     - 3.993 uA (the clamp's own 59.7 nA by ``clamp``)
+     - 6 uA, and 0.1 uA for the clamp
+   * - Phase margin, lowest over the four loads
+     - 56.76, 59.78, 54.99 deg
+     - 56.67, 59.60, 54.90 deg
+     - 45 deg
+   * - Gain margin, lowest over the four loads
+     - 24.28, 25.99, 23.20 dB
+     - 24.28, 25.99, 23.20 dB
+     - 10 dB
+   * - Undershoot, 5 uA to 50 uA
+     - 38.11, 34.32, 41.72 mV
+     - 38.25, 34.44, 41.88 mV
+     - 150 mV
+   * - Line-step peak, 500 uA
+     - 1.2242, 1.2231, 1.2261 V
+     - 1.2246, 1.2235, 1.2265 V
+     - 1.32 V
+   * - Start-up settling, 10 us ramp, 500 uA
+     - 58.45, 78.06, 45.64 us
+     - 58.49, 78.13, 45.62 us
+     - 100 us
+   * - Start-up peak, 10 us and 1 ms ramps
+     - 1.1999, 1.1999, 1.1994 V and 1.2289, 1.2131, 1.2354 V
+     - the same to 0.1 mV
+     - 1.32 V
+   * - ``mc`` output sigma and the model's
+     - 3.78, 3.84, 3.71 mV and 4.00, 4.06, 3.93 mV
+     - 4.33, 4.40, 4.27 mV and 4.28, 4.35, 4.22 mV
+     - 6.666 mV
+   * - Trimmed sigma by ``trim``, and the model's
+     - 0.287, 0.280, 0.313 mV and 0.306, 0.341, 0.331 mV
+     - 0.308, 0.341, 0.338 mV and 0.309, 0.351, 0.340 mV
+     - 1 mV
+   * - Core and macro LVS
+     - 404 devices and 14 ports, 465 devices and 10 ports
+     - 414 devices and 14 ports, 475 devices and 10 ports
+     -
+
+In a dip to 1.3 V the clamp does not trip, because VOUT stays near 1.20 V, and the peak is the line step's, the same to 0.1 mV on the schematic with and without the clamp. At 500 uA the load pulls the output down as fast as the pass device can lift it, so a dip to 1.0 V does not overshoot at all. The ``mc`` and model sigmas moved because the clamp's ten devices join the core's in Magic's order (the first of them is the fourth device of the extracted core in the cells file of that run), so each seed draws other values, as with the trim. The model still follows ``mc`` within 1.1% to 1.2%, and the faults are still caught: ``fault_pair_min_area`` at 9.19 mV, ``fault_trim_bit_order`` at 11.90 mV, ``fault_cc_to_gate`` at 33.3 deg and ``fault_pg_sense`` at -0.997.
+
+At 500 uA the clamp trips as VOUT climbs back from the dip, and the output dips once more while the loop brings GATE back down from VIN. The time to be back within 2% then grows from 15.4 us, 43.0 us and 10.7 us to 24.5 us, 48.3 us and 18.4 us at tt, ss_cold and ff_hot (``brownout`` on the schematic with and without the clamp), which no row binds. A weaker pull-up shortens that and costs the bound at light load: at L = 2 um in place of 0.5 um the 1 uA peaks rose to 1.231 V, 1.225 V and 1.271 V with recoveries of 20.9 us, 45.4 us and 15.6 us at 500 uA, and at L = 5 um ff_hot reached 1.354 V. The limiter that follows needs the strong pull-up, since VOUT then rises at up to 5 V/us.
+
+The clamp alone (``clamp`` with ``--schematic``, the bias cell into a copy of the amplifier's IB diode, ``make review``) draws 59.7 nA at tt, 42.2 nA at ss_cold and 86.7 nA at ff_hot at rest. TRIP then sits 24.7 mV, 17.8 mV and 33.5 mV below VIN, and the pull-up puts 0.80 pA, 0.59 pA and 1.67 pA into GATE, under the 0.15 nA that the plan allows any device on GATE. On a 0.3 V rise of VOUT it trips at 0.2 V/us at tt and ss_cold (17 uA and 36 uA into GATE) and at 0.3 V/us at ff_hot (5.5 uA, and 112 uA at 0.5 V/us), and it stays off at 0.1 V/us everywhere.
+
+The drawn clamp sits right of the NMOS bank in the core, its PMOS in their own n-well and its NMOS in a p-tap ring beside the bank's, with the MIM over the bank's right end, its top plate on D. The core kept its size and ports (174.9 um by 112.7 um), and the macro its placement and LEF. The extraction puts 9.0 fF on D, 4.4 fF of it to VTOP beside the MIM, and 0.09 fF between TRIP and OUT, and OUT's wiring grew from 20.0 fF to 25.5 fF. The three fault patches of the core's layout script were remade on the new script.
+
+``make crossings`` with the clamp met every row at the six crossings: VOUT 1.1993 V to 1.2003 V, ground current 4.82 uA at most, phase margin 54.4 deg or more (ff hot at 1.6 V, 1 uA), gain margin 23.4 dB or more, start-up within 71.4 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 45.2 mV at most, a bias current of 139 nA to 204 nA, every power-good row, and a dip peak of 1.279 V at most (ss cold with resistors and MIM low, 500 uA, dip to 1.3 V). The highest peak in a dip to 1.0 V was 1.268 V at that crossing and 1 uA. There the clamp did not trip, because VOUT rose at about 0.3 V/us with the MIM low, at the edge of its trip rate, and the loop alone held the peak, as a run that saved GATE showed. At the ss_cold corner, where the output without the clamp peaked at 1.326 V, it trips.
+
+The trip rate rests on the ratio of the trip source to the copy of D's rest current, whose smallest devices, the nfet 1/2 pair in weak inversion, were estimated by hand at about 10% of current sigma (a threshold sigma near 3 mV against an n kT/q of about 36 mV). With the trip source 30% larger than drawn (``brownout`` on the schematic, 1 uA, dip to 1.0 V), the peak was 1.207 V, 1.210 V and 1.232 V at tt, ss_cold and ff_hot, and 1.261 V, 1.235 V and 1.289 V with it 60% larger. No mismatch run of ``brownout`` was made.
+

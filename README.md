@@ -1,8 +1,8 @@
 # serldo
 
-serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 3.9 uA of its own at a 1 uA load at the typical corner, its power-good monitor included. Five TRIM pins move the divider's tap by 32 steps of about 1.06 mV, so that one measurement at 27 C and 1.8 V trims the output. A PG output tells the domain when VOUT is valid. It is delivered as a drawn macro of 309 um by 142 um with a LEF view. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It delivers 1.20 V at 1 uA to 500 uA from a 1.6 V to 1.95 V supply, into the domain's own 1 nF, from -20 C to 85 C. The regulator draws 4.0 uA of its own at a 1 uA load at the typical corner, its power-good monitor included. Five TRIM pins move the divider's tap by 32 steps of about 1.06 mV, so that one measurement at 27 C and 1.8 V trims the output. A PG output tells the domain when VOUT is valid. It is delivered as a drawn macro of 309 um by 142 um with a LEF view. A 0.6 V reference arrives through a 50 kOhm source impedance, and a resistive divider of ratio 0.5 closes the loop.
 
-The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pair drives the gate of a pfet_01v8 pass device. The Miller capacitor Cc returns through the amplifier's output-side NMOS cascode (current-buffer compensation), so the start-up is soft and a fall of VOUT pulls the gate down at once. A series RC from the gate to VIN damps the inner loop that Cc and the cascode form with the pass device, and lets the gate follow supply steps.
+The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pair drives the gate of a pfet_01v8 pass device. The Miller capacitor Cc returns through the amplifier's output-side NMOS cascode (current-buffer compensation), so the start-up is soft and a fall of VOUT pulls the gate down at once. A series RC from the gate to VIN damps the inner loop that Cc and the cascode form with the pass device, and lets the gate follow supply steps. An overshoot clamp pulls the gate to VIN whenever VOUT rises faster than about 0.2 V/us, as it does when the supply returns from a dip below dropout, and keeps VOUT under 1.27 V there.
 
 ```
   VIN ────┬────────────────────┬──────────────────────────┬──────────
@@ -19,48 +19,49 @@ The loop is two-stage. A folded-cascode amplifier with a pfet_01v8_lvt input pai
   TRIM0..4 ────────────────────►│ 2 x 300 kOhm│
                                 │ + trim      │
                                 └─────────────┘
-  serldo_core = serldo_ea + serldo_div
+  serldo_core = serldo_ea + serldo_div + serldo_clamp (overshoot clamp, VTOP to GATE)
 ```
 
 ## Results
 
-Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). Every leaf (serldo_bias, serldo_core, serldo_pass and serldo_pg) is simulated from its own drawn layout, extracted by Magic with capacitance only, which the source "extracted leaves" below means. The model rows come from the error-budget model, which ramps the same extracted leaves. The figures come from `make check` on 2026-12-25, on the commit that last changed this table: `signoff run signoff/serldo.toml` for the regulator's rows, and the configuration named in the source for the others. Every configuration ends SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives least, typical and greatest figures, the error budget term by term at each corner, the output noise and the plots.
+Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resistors and MIM high) and ff_hot (1.95 V, 85 C, resistors and MIM low). Every leaf (serldo_bias, serldo_core, serldo_pass and serldo_pg) is simulated from its own drawn layout, extracted by Magic with capacitance only, which the source "extracted leaves" below means. The model rows come from the error-budget model, which ramps the same extracted leaves. The figures come from `make check` on 2026-12-26, on the commit that last changed this table: `signoff run signoff/serldo.toml` for the regulator's rows, and the configuration named in the source for the others. Every configuration ends SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives least, typical and greatest figures, the error budget term by term at each corner, the output noise and the plots.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | function_tt | 1.175 V to 1.225 V | 1.1999 V | tt, 1.8 V, 100 uA | extracted leaves |
 | vout | 1.175 V to 1.225 V | 1.1994 V | ff_hot, 1.6 V, 500 uA | extracted leaves |
-| ignd | at most 6 uA | 3.93 uA | tt, 1 uA | extracted leaves |
+| ignd | at most 6 uA | 3.99 uA | tt, 1 uA | extracted leaves |
 | startup_settle | at most 100 us | 78.1 us | ss_cold | extracted leaves |
 | startup_peak | at most 1.32 V | 1.1999 V | tt | extracted leaves |
 | bias_start | at most 20 us | 0 us | every corner, 10 us and 1 ms ramps | extracted leaves (serldo_bias alone) |
-| pm | at least 45 deg | 55.0 deg | ff_hot, 1 uA | extracted leaves |
-| undershoot | at most 150 mV | 41.7 mV | ff_hot | extracted leaves |
-| vout_sigma_tt | at most 6.666 mV | 3.78 mV | tt, 40 seeds | extracted leaves |
-| vout_sigma_ss_cold | at most 6.666 mV | 3.84 mV | ss_cold, 40 seeds | extracted leaves |
-| vout_sigma_ff_hot | at most 6.666 mV | 3.71 mV | ff_hot, 40 seeds | extracted leaves |
-| model_sigma_tt | at most 6.666 mV | 4.00 mV | tt, 40 seeds | model |
-| model_sigma_ss_cold | at most 6.666 mV | 4.06 mV | ss_cold, 40 seeds | model |
-| model_sigma_ff_hot | at most 6.666 mV | 3.93 mV | ff_hot, 40 seeds | model |
-| model agreement (goals) | within 25% of `mc` | 6.1% | ff_hot (5.9% at tt, 5.6% at ss_cold) | model against extracted leaves |
-| psrr (stretch) | at least 30 dB | 34.2 dB | ss_cold, 500 uA, 10 kHz | extracted leaves |
+| pm | at least 45 deg | 54.9 deg | ff_hot, 1 uA | extracted leaves |
+| undershoot | at most 150 mV | 41.9 mV | ff_hot | extracted leaves |
+| vout_sigma_tt | at most 6.666 mV | 4.33 mV | tt, 40 seeds | extracted leaves |
+| vout_sigma_ss_cold | at most 6.666 mV | 4.40 mV | ss_cold, 40 seeds | extracted leaves |
+| vout_sigma_ff_hot | at most 6.666 mV | 4.27 mV | ff_hot, 40 seeds | extracted leaves |
+| model_sigma_tt | at most 6.666 mV | 4.28 mV | tt, 40 seeds | model |
+| model_sigma_ss_cold | at most 6.666 mV | 4.35 mV | ss_cold, 40 seeds | model |
+| model_sigma_ff_hot | at most 6.666 mV | 4.22 mV | ff_hot, 40 seeds | model |
+| model agreement (goals) | within 25% of `mc` | 1.2% | ff_hot (1.1% at tt and at ss_cold) | model against extracted leaves |
+| psrr (stretch) | at least 30 dB | 34.1 dB | ss_cold, 500 uA, 10 kHz | extracted leaves |
 | bias_current (own row) | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot | extracted leaves (serldo_bias alone) |
 | startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | extracted leaves |
-| line_peak (own row) | at most 1.32 V | 1.226 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | extracted leaves |
+| line_peak (own row) | at most 1.32 V | 1.227 V | ff_hot, 500 uA, 1.6 V to 1.95 V in 1 us | extracted leaves |
 | gain_margin (own row) | at least 10 dB | 23.2 dB | ff_hot, 1 uA | extracted leaves |
-| trim_sigma (own row) | at most 1 mV | 0.313 mV | ff_hot, 40 seeds trimmed at 27 C and 1.8 V | trim bench on extracted leaves |
-| trim_sigma_goal (stretch) | at most 0.667 mV | 0.313 mV | ff_hot | trim bench on extracted leaves |
+| brownout_peak (own row) | at most 1.32 V | 1.268 V | ss_cold, 500 uA, VIN 1.6 V dips to 1.3 V for 50 us and returns in 1 us (1.208 V at most in dips to 1.0 V) | extracted leaves |
+| trim_sigma (own row) | at most 1 mV | 0.341 mV | ss_cold, 40 seeds trimmed at 27 C and 1.8 V | trim bench on extracted leaves |
+| trim_sigma_goal (stretch) | at most 0.667 mV | 0.341 mV | ss_cold | trim bench on extracted leaves |
 | trim_step (own row) | at most 1.1 mV | 1.094 mV | ss_cold, code 30 to 31 | extracted leaves |
 | trim_monotonic (own row) | at least 0.5 mV | 1.033 mV | ff_hot, code 0 to 1 | extracted leaves |
 | trim_span_down (own row) | at least 16 mV | 16.75 mV | ff_hot, code 16 to 0 | extracted leaves |
 | trim_span_up (own row) | at least 16 mV | 16.14 mV | ff_hot, code 16 to 31 | extracted leaves |
 | pg_valid (own row) | at least 0.9 | 0.991 | ff_hot, PG at VOUT 1.2 V less PG at 1.0 V over VIN | extracted leaves |
 | pg_rise (own row) | 1.04 V to 1.10 V | 1.0702 V to 1.0751 V | ff_hot, ss_cold | extracted leaves |
-| pg_threshold_mc (own row) | mean less and plus 3 sigma within 1.04 V to 1.10 V | 1.0589 V to 1.0901 V | ff_hot, ss_cold, 40 seeds a corner | extracted leaves |
+| pg_threshold_mc (own row) | mean less and plus 3 sigma within 1.04 V to 1.10 V | 1.0593 V to 1.0869 V | ff_hot, ss_cold, 40 seeds a corner | extracted leaves |
 | pg_glitch (own row) | at most 0.2 of VIN | 0.00008 | ss_cold, from VIN 0.9 V until VOUT reaches 1.04 V | extracted leaves |
-| pg_rise_delay (own row) | at most 20 us | 4.65 us | ss_cold, 1 uA, 10 us ramp | extracted leaves |
+| pg_rise_delay (own row) | at most 20 us | 4.64 us | ss_cold, 1 uA, 10 us ramp | extracted leaves |
 | pg_fall (own row) | at most 5 us | 3.95 us | ss_cold, VOUT 1.2 V to 50 mV below the falling threshold in 1 us | extracted leaves |
-| pg_dip_fall (own row) | at most 5 us | 3.93 us | ss_cold, 1 uA, VIN dip to 1.0 V | extracted leaves |
+| pg_dip_fall (own row) | at most 5 us | 3.92 us | ss_cold, 1 uA, VIN dip to 1.0 V | extracted leaves |
 | pg_kick (own row) | at most 2 mV | 0.57 mV | ff_hot | extracted leaves |
 | pg_current (own row) | at most 400 nA | 193 nA | tt, 1 uA | extracted leaves |
 | core_gain (own row of the core) | at least 60 dB | 63.9 dB | ff_hot | extracted core, TRIM pins low, pass cell's schematic as load, IB from a current source (`signoff/core.toml`) |
@@ -69,13 +70,13 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | pg_cell_threshold (own row of the monitor) | 0 mV to 20 mV | 8.05 mV to 9.95 mV | ff_hot, ss_cold | extracted monitor, bias from a current source (`signoff/pg.toml`) |
 | macro_vout (own row of the macro) | 1.175 V to 1.225 V | 1.1996 V | ff_hot, 100 uA | extracted macro (`signoff/macro.toml`) |
 
-Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (404 devices and 14 ports match), serldo_bias (32 devices and 4 ports), serldo_pass (7 devices and 4 ports), serldo_pg (22 devices and 6 ports) and the macro `serldo` (465 devices and 10 ports), whose LEF view also passes signoff's LEF check.
+Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the LVS in its own configuration: serldo_core (414 devices and 14 ports match), serldo_bias (32 devices and 4 ports), serldo_pass (7 devices and 4 ports), serldo_pg (22 devices and 6 ports) and the macro `serldo` (475 devices and 10 ports), whose LEF view also passes signoff's LEF check.
 
-`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-25, with the three extracted leaves and the trim's pins low, every row was met there, with VOUT from 1.1993 V to 1.2003 V, ground current 4.48 uA at most, phase margin 54.6 deg or more, gain margin 23.4 dB or more, start-up within 71.4 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 45.0 mV at most and a bias current of 139 nA to 204 nA. With the power-good monitor as a fourth leaf, `pg` met its rows at the same six crossings, at 1 uA and 500 uA on the 10 us and 1 ms ramps: rising threshold 1.070 V to 1.076 V, PG high within 4.1 us, low within 3.6 us after a fall of VOUT and within 3.2 us in a dip to 1.0 V, and a kick of 0.76 mV at most.
+`make crossings` runs the same benches outside CI at six crossings of process, supply, temperature and passives (ss hot, ff cold, ff hot at 1.6 V, ss cold with resistors and MIM low, ff hot with them high, tt with them high). On 2026-12-26, with the four extracted leaves, the trim's pins low and the overshoot clamp in the core, every row was met there, with VOUT from 1.1993 V to 1.2003 V, ground current 4.82 uA at most, phase margin 54.4 deg or more, gain margin 23.4 dB or more, start-up within 71.4 us, a slow-ramp peak of 1.247 V at most, a line-step peak of 1.229 V at most, an undershoot of 45.2 mV at most, a bias current of 139 nA to 204 nA and a peak of 1.279 V at most in the supply dips. `pg` met its rows at 1 uA and 500 uA on the 10 us and 1 ms ramps: rising threshold 1.070 V to 1.076 V, PG high within 4.0 us, low within 3.5 us after a fall of VOUT and within 3.1 us in a dip to 1.0 V, and a kick of 0.81 mV at most.
 
-Five planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.3 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 8.95 mV), TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_sigma, 13.7 mV) and SENSE and REF exchanged at the power-good comparator (`fault_pg_sense`, by pg_valid, -0.997). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
+Five planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.3 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 9.19 mV), TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_sigma, 11.9 mV) and SENSE and REF exchanged at the power-good comparator (`fault_pg_sense`, by pg_valid, -0.997). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
 
-A supply dip below dropout with a recovery in 1 us still overshoots to 1.408 V at light load (`brownout`, no row). The release of the output hold draws a short supply peak of 2.30 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row). Both come from the three extracted leaves, before the power-good monitor, and are stated in the datasheet. The open items are listed in `signoff/pending`, and CI prints that list.
+A supply dip below dropout no longer overshoots past 1.32 V: the overshoot clamp holds the peak to 1.268 V at most in dips to 1.0 V and 1.3 V (`brownout_peak`). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row), which the datasheet states. `signoff/pending` holds no open item, and CI prints that list.
 
 ## Set-up
 
@@ -105,7 +106,8 @@ Each block is one hand-written ngspice subcircuit under `cells/`, with the reaso
 | `serldo_ea` | VIN VSS INP INN OUT CC IB | Folded cascode with a pfet_01v8_lvt pair, stacked NMOS sinks, NMOS cascodes and a PMOS cascode mirror. CC is the source of the output-side cascode. OUT is held at VIN until the amplifier's own bias flows. |
 | `serldo_pass` | VIN GATE VOUT CC | pfet_01v8 pass device (W = 160 um, L = 0.18 um), Cc (8.7 pF, cap_mim_m3_1) from VOUT to CC, and a 200 kOhm res_high_po with 2 pF of cap_mim_m3_1 in series from GATE to VIN. Drawn. |
 | `serldo_div` | VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end, with a trim string of 32 steps of 269.6 Ohm between the legs (each step eight 0.69 um units in parallel), a binary tree of nfet_01v8_lvt switches that takes FB from one of 32 nodes, and the pins' inverters. All pins low select the middle node. SENSE is the node one unit above the string, 0.569 of VTOP. |
-| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | Amplifier and divider, with INN on FB. Drawn. |
+| `serldo_clamp` | VIN VSS VOUT GATE IB | Overshoot clamp: a 0.31 pF MIM from VOUT into an nfet_01v8 diode that a pfet_01v8_lvt source holds just conducting, its copy against a trip current five times the rest current, and a pfet_01v8 pull-up of GATE to VIN that turns on when VOUT rises faster than about 0.2 V/us. Its own lvt bias of about 20 nA from IB. 60 nA at tt at rest, about 1 pA into GATE. |
+| `serldo_core` | VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | Amplifier, divider and overshoot clamp, with INN on FB and the clamp between VTOP and OUT. Drawn. |
 | `serldo_pg` | VIN VSS REF SENSE IB PG | Power-good comparator: an nfet_01v8_lvt pair on an NMOS tail, lvt PMOS loads with cross-coupled devices for hysteresis, an output stage and a push-pull buffer at VIN levels. PG is held low until the pair's own current flows. Drawn. |
 | `serldo` | VIN VSS VREF VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG | Bias, core, pass device and power-good monitor, with VTOP on VOUT, REF on VREF and the monitor last. Drawn as a macro of the four leaves. |
 
@@ -129,7 +131,7 @@ The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the
 
 `layout/serldo.py` also writes the LEF view (`lef/serldo.lef`, CLASS BLOCK, committed and checked against the one just built by `make gds`). Its pins are VIN and VOUT (met3, USE POWER), VSS (met3, USE GROUND), VREF (met4, USE ANALOG), TRIM0 to TRIM4 (met4, USE SIGNAL) and PG (met4, OUTPUT, USE SIGNAL), and every leaf's metal on li1 to met4, and every macro wire that is not a pin, is under an obstruction. `make lef` copies a newly built view over the committed one.
 
-`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (465 devices and 10 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`. In the macro's flat extraction the wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC, 109 fF on IB and 71 fF on VREF (`signoff run signoff/macro.toml`). VREF's row runs beside SENSE's for most of its length (16 fF between them), and no transient of the regulator's rows simulates the macro's wiring.
+`signoff/macro.toml` judges the macro alone: Magic's and KLayout's DRC, LVS of the whole (475 devices and 10 ports match) against `cells/serldo.spice` with its leaves' schematics, a flat extraction, the LEF, and one row on the extracted macro, VOUT at 100 uA (`macro_vout`, from `benches/macro.sp`, which probes only the macro's ports). The regulator's rows in `signoff/serldo.toml` simulate each leaf from its own extraction, so the macro's wiring between the leaves is simulated only in `macro_vout`. In the macro's flat extraction the wiring, the leaves' own included, comes to 52 fF on GATE (the budget is 150 fF), 162 fF on CC, 109 fF on IB and 71 fF on VREF (`signoff run signoff/macro.toml`). VREF's row runs beside SENSE's for most of its length (16 fF between them), and no transient of the regulator's rows simulates the macro's wiring.
 
 ### The core
 
@@ -142,9 +144,10 @@ The macro places the leaves over a VSS rail (met1 onto their rings, met3 for the
 | PMOS cascode mirror | Common centroid A B B A of the lvt 5/20 halves, a dummy at each end |
 | Divider | Sixteen 0.69 um by 78.4 um units alternating T B B T between the legs, a dummy at each end, in a p-tap ring |
 | Trim string | 256 units of 0.69 um by 3.46 um in one field of eight rows, four steps of eight units a row, an end dummy at each end of every row. The steps run down the first column of steps, up the second, down the third and up the fourth, and neighbouring steps share one met1 plate across their heads, so a joint adds well under 1 Ohm to a 269.6 Ohm step. In the trim block's own p-tap ring, left of the divider |
+| Overshoot clamp | Right of the NMOS bank: its PMOS (the lvt bias diode, rest and trip sources on one gate line, and the pull-up) in their own n-well, its NMOS (diode, copy and the three bias units) in a p-tap ring beside the bank's, and the 12 um MIM over the bank's right end with D on its top plate |
 | Tap select | Each level of the tree is a column of two-gate strips (input, gate, output, gate, input) on two long vertical gate lines, under lvtn. Codes 0 to 15 are selected left of the string and 16 to 31 right of it, and the last level sits near the top so that FB's route stays short. The five pin inverters sit above the divider, and the gate lines and pins run to the core's top edge in met4 |
 
-`make layout-png` draws both pictures with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell's schematic as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 20.0 fF to OUT, 38.9 fF to FB and 153 fF to the tail, most of it the pair's well (`signoff extract signoff/core.toml`).
+`make layout-png` draws both pictures with KLayout's module in `$PYTHON_EXE`. `signoff/core.toml` judges the core alone: DRC, LVS and extraction, and the amplifier's gain from FB to GATE (`core_gain`), with the pass cell's schematic as its load and IB from a current source. The extracted wiring adds 26.9 fF to CC, 29.5 fF to the fold node, 25.5 fF to OUT, 38.9 fF to FB, 9.0 fF to the clamp's node D and 153 fF to the tail, most of it the pair's well (`signoff run signoff/core.toml`).
 
 ### The leaves alone
 
@@ -160,9 +163,9 @@ The extracted leaves are flat, so benches of the regulator probe only the leaves
 
 ## Error-budget model
 
-The model (`model/`, run by signoff as the command bench `model`) measures the amplifier's input-referred offset by the open-loop ramp method. For each of the 40 seeds of `mc` it writes a copy of signoff's header with mismatch on and that seed, instances serldo_bias, serldo_core and serldo_pass as `serldo` does, holds VOUT at 1.20 V with the 100 uA load on it, reads the divider's tap with FB undriven, and then ramps INP up and FB down through 1 kOhm each, up and back, at 1 mV/ms. The offset is where the holding source's current passes through zero, averaged over the two directions, and sigma(Vos) = m sigma(t). Nominal ramps without mismatch at the corner's supply and at 1.6 V and 1.95 V, and at 1 uA, 100 uA and 500 uA, give the systematic terms. The model prints every term, the systematic total and the output sigma (`model.sigma_out_mv`), and writes each seed's predicted output to `samples.csv` in its run folder. It runs four ngspice processes at a time, each in its own folder, and stops with an error when a run fails, a ramp has no crossing, or every seed gives the same crossing.
+The model (`model/`, run by signoff as the command bench `model`) measures the amplifier's input-referred offset by the open-loop ramp method. For each of the 40 seeds of `mc` it writes a copy of signoff's header with mismatch on and that seed, instances serldo_bias, serldo_core, serldo_pass and serldo_pg as `serldo` does, holds VOUT at 1.20 V with the 100 uA load on it, reads the divider's tap with FB undriven, and then ramps INP up and FB down through 1 kOhm each, up and back, at 1 mV/ms. The offset is where the holding source's current passes through zero, averaged over the two directions, and sigma(Vos) = m sigma(t). Nominal ramps without mismatch at the corner's supply and at 1.6 V and 1.95 V, and at 1 uA, 100 uA and 500 uA, give the systematic terms. The model prints every term, the systematic total and the output sigma (`model.sigma_out_mv`), and writes each seed's predicted output to `samples.csv` in its run folder. It runs four ngspice processes at a time, each in its own folder, and stops with an error when a run fails, a ramp has no crossing, or every seed gives the same crossing.
 
-The model also predicts the trimmed output sigma as the root-sum-square of four terms: rounding to a step (the step over sqrt(12)), the trim units' own mismatch over the codes moved (from the kit's mismatch coefficients of res_high_po), the procedure's fixed step against the true one, and the drift of each seed's output between the trim's conditions (27 C, 1.8 V) and the corner's own. It reads the step from the divider's tap at codes 16 and 17 without mismatch, and it ramps the 40 seeds again at 27 C and 1.8 V, with a header copy in which only the temperature and supply differ, at every corner but tt, where the two conditions are the same.
+The model also predicts the trimmed output sigma as the root-sum-square of four terms: rounding to a step (the step over sqrt(12)), the trim units' own mismatch over the codes moved (from the kit's mismatch coefficients of res_high_po), the procedure's fixed step against the true one, and the drift of each seed's output between the trim's conditions (27 C, 1.8 V) and the corner's own. It reads the mean step from the divider's tap at codes 0 and 31 without mismatch, and it ramps the 40 seeds again at 27 C and 1.8 V, with a header copy in which only the temperature and supply differ, at every corner but tt, where the two conditions are the same.
 
 | File | Contents |
 |---|---|
@@ -191,8 +194,9 @@ signoff sim signoff/serldo.toml startup --corner tt
 | `mc` | VOUT of one mismatch sample a run, 40 seeds a corner |
 | `psrr` | Supply rejection at 10 kHz and 500 uA |
 | `line` | VOUT excursions for supply steps between 1.6 V and 1.95 V with 1 us edges |
-| `brownout` | Diagnostic dip of the supply to `vdip` for 50 us and its recovery in `trise` |
+| `brownout` | Highest VOUT from the start of a supply dip to `vdip` for 50 us until 200 us after its return in `trise` (1 us), and the time to be back within 2% |
 | `startup_late_bias` | Diagnostic start-up with an ideal current in place of the bias, arriving at `tlate` |
+| `clamp` | Diagnostic, with `--schematic`: the overshoot clamp alone, its rest current, TRIP's distance from VIN and the current into GATE at rest, and its pull-up current on a 0.3 V rise of VOUT at `slew` V/us |
 | `headroom` | Diagnostic, with `--schematic`: V(GATE), the tail's VSD, the pair's current and the saturation margins of the output sink and cascode |
 | `core_gain` | The core alone: the steepest slope of V(GATE) against FB in a DC sweep |
 | `pg` | Power-good with the output held through 1 Ohm (levels at 1.0 V and 1.2 V, thresholds on a sweep at 1 mV/us, the kick of PG's edge on the amplifier's input, and PG's fall after a 1 us drop to 50 mV below the falling threshold), then with the output free through a supply ramp in `tramp` and a dip to 1.0 V |

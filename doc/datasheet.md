@@ -25,7 +25,7 @@ serldo is a capless low-dropout regulator for the always-on retention domain of 
 
 ## Sources of the figures
 
-Every figure names its source and the run that made it. All runs were made on 2026-12-25 from the commit that last changed this datasheet's figures.
+Every figure names its source and the run that made it. All runs were made on 2026-12-26 from the commit that last changed this datasheet's figures.
 
 | Source | Meaning |
 |---|---|
@@ -39,9 +39,9 @@ Every figure names its source and the run that made it. All runs were made on 20
 | R1 | `signoff run signoff/serldo.toml` (SIGNOFF PASS) |
 | R2 | `signoff run signoff/core.toml`, `signoff run signoff/bias.toml`, `signoff run signoff/pass.toml` and `signoff run signoff/pg.toml` (each SIGNOFF PASS) |
 | R3 | `make datasheet`, which runs `signoff sim` of `loop`, `psrr` and `noise` at the corners named in the Makefile |
-| R4 | `signoff sim signoff/serldo.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at tramp=1e-5 --at tmax=1e-8`, and `signoff sim signoff/serldo.toml brownout --at iload=1e-6,5e-4` (both in `make review`) |
+| R4 | `signoff sim signoff/serldo.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at tramp=1e-5 --at tmax=1e-8`, and `signoff sim signoff/serldo.toml clamp --schematic --corner tt,ss_cold,ff_hot --at slew=0.1,0.2,0.3,0.5` (both in `make review`) |
 | R5 | `signoff run signoff/macro.toml` (SIGNOFF PASS) |
-| R6 | `signoff sim tests/cases/serldo_crossings.toml pg` at the six crossings of `make crossings`, 1 uA and 500 uA, 10 us and 1 ms ramps |
+| R6 | `make crossings`: `signoff sim tests/cases/serldo_crossings.toml BENCH` at its six crossings, among them `pg` at 1 uA and 500 uA on the 10 us and 1 ms ramps and `brownout` in dips to 1.0 V and 1.3 V |
 
 R1 to R4 and R6 list the four leaves as leaf cells with their layouts, so every bench simulates each leaf from its own extraction, without the macro's wiring between the leaves. R5 simulates the macro's flat extraction. signoff labels every row of R1 "met on the schematic", because that configuration is of kind models. The cells file of each run (`build/signoff/serldo/spec/BENCH/RUN/cells.spice`) shows that each leaf is Magic's extraction.
 
@@ -53,24 +53,25 @@ Min and Max are over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resist
 |---|---|---|---|---|---|---|---|
 | Output voltage | no mismatch, 1 uA to 500 uA, VIN 1.6 V to 1.95 V | 1.1994 | 1.1999 | 1.2003 | V | extracted leaves | R1 |
 | Output voltage | no mismatch, 100 uA, the whole macro | 1.19961 | 1.19995 | 1.19995 | V | extracted macro | R5 |
-| Output sigma | mismatch, 40 seeds, 100 uA | 3.71 | 3.78 | 3.84 | mV | extracted leaves | R1 |
-| Output sigma | model, 40 seeds, 100 uA | 3.93 | 4.00 | 4.06 | mV | model | R1 |
-| Ground current | 1 uA load, load excluded, power-good included | | 3.93 | | uA | extracted leaves | R1 |
-| Start-up time to within 2% | 0 to 1.6 V in 10 us, 500 uA | 45.7 | 58.5 | 78.1 | us | extracted leaves | R1 |
+| Output sigma | mismatch, 40 seeds, 100 uA | 4.27 | 4.33 | 4.40 | mV | extracted leaves | R1 |
+| Output sigma | model, 40 seeds, 100 uA | 4.22 | 4.28 | 4.35 | mV | model | R1 |
+| Ground current | 1 uA load, load excluded, power-good and overshoot clamp included | | 3.99 | | uA | extracted leaves | R1 |
+| Start-up time to within 2% | 0 to 1.6 V in 10 us, 500 uA | 45.6 | 58.5 | 78.1 | us | extracted leaves | R1 |
 | Start-up peak | 0 to 1.6 V in 10 us, 500 uA | 1.1994 | 1.1999 | 1.1999 | V | extracted leaves | R1 |
 | Start-up peak | 0 to 1.6 V in 1 ms, 500 uA | 1.214 | 1.229 | 1.235 | V | extracted leaves | R1 |
 | Bias current | after 10 us and 1 ms ramps | 122 | 159 | 210 | nA | extracted leaves | R1 |
 | Pass device's gate voltage for 500 uA | VIN 1.6 V, VOUT 1.2 V | 0.528 | | | V | extracted leaves (serldo_pass alone, ss_cold) | R2 |
-| Phase margin | 1 uA, 10 uA, 100 uA, 500 uA | 55.0 | 56.8 | 66.4 | deg | extracted leaves | R1 |
-| Gain margin | 1 uA to 500 uA | 23.2 | 24.3 | 32.9 | dB | extracted leaves | R1 |
+| Phase margin | 1 uA, 10 uA, 100 uA, 500 uA | 54.9 | 56.7 | 66.3 | deg | extracted leaves | R1 |
+| Gain margin | 1 uA to 500 uA | 23.2 | 24.3 | 31.9 | dB | extracted leaves | R1 |
 | DC loop gain | 1 uA and 500 uA, tt and ff_hot | 55.0 | 86.2 | 88.2 | dB | extracted leaves | R3 |
 | Amplifier DC gain, FB to GATE | pass cell's schematic as load | 63.9 | 75.5 | 75.5 | dB | extracted leaves (serldo_core alone) | R2 |
-| Load-step undershoot | 5 uA to 50 uA, 1 us edges | 34.3 | 38.1 | 41.7 | mV | extracted leaves | R1 |
-| Line-step peak | VIN 1.6 V to 1.95 V in 1 us | 1.209 | 1.224 | 1.226 | V | extracted leaves | R1 |
-| Supply rejection | 10 kHz, 500 uA | 34.2 | 35.1 | 35.1 | dB | extracted leaves | R1 |
-| Supply rejection | 1 kHz, 500 uA | 52.5 | 53.8 | 53.8 | dB | extracted leaves | R3 |
+| Load-step undershoot | 5 uA to 50 uA, 1 us edges | 34.4 | 38.2 | 41.9 | mV | extracted leaves | R1 |
+| Line-step peak | VIN 1.6 V to 1.95 V in 1 us | 1.209 | 1.225 | 1.227 | V | extracted leaves | R1 |
+| Peak after a supply dip | VIN to 1.0 V or 1.3 V for 50 us, back in 1 us, 1 uA and 500 uA | 1.1995 | 1.2578 | 1.2679 | V | extracted leaves | R1 |
+| Supply rejection | 10 kHz, 500 uA | 34.1 | 35.0 | 35.0 | dB | extracted leaves | R1 |
+| Supply rejection | 1 kHz, 500 uA | 52.4 | 53.7 | 53.7 | dB | extracted leaves | R3 |
 
-Supply rejection is least near 1 MHz, 14.1 dB at ff_hot, 14.6 dB at tt and 14.7 dB at ss_cold at 500 uA (R3, 20 points a decade), and it rises again above that. The ground current is held at tt by the specification. At a 1 uA load it is 3.30 uA at ss_cold and 4.82 uA at ff_hot (`signoff sim signoff/serldo.toml reg --corner ss_cold,ff_hot --at iload=1e-6`). The DC loop gain at ff_hot and 1 uA (55.0 dB) is under the 60 dB of the design budget, because the lvt mirror and its cascode share only 0.37 V above GATE there. The error budget below shows that the finite gain costs 0.42 mV at the output at that corner.
+Supply rejection is least near 1 MHz, 13.9 dB at ff_hot, 14.4 dB at tt and 14.5 dB at ss_cold at 500 uA (R3, 20 points a decade), and it rises again above that. The ground current is held at tt by the specification. At a 1 uA load it is 3.34 uA at ss_cold and 4.91 uA at ff_hot (`signoff sim signoff/serldo.toml reg --corner ss_cold,ff_hot --at iload=1e-6`). The DC loop gain at ff_hot and 1 uA (55.0 dB) is under the 60 dB of the design budget, because the lvt mirror and its cascode share only 0.37 V above GATE there. The error budget below shows that the finite gain costs 0.42 mV at the output at that corner.
 
 ## Error budget
 
@@ -78,30 +79,30 @@ The budget is the model's, at each corner (R1). The output follows VOUT = (VREF 
 
 | Term (mV at VOUT) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Divider ratio, beta against 0.5 | +0.067 | +0.108 | +0.031 |
-| Amplifier offset at 1 uA | -0.044 | -0.031 | -0.200 |
-| Finite loop gain, 1 uA to 100 uA | -0.055 | -0.047 | -0.417 |
+| Divider ratio, beta against 0.5 | +0.062 | -0.012 | +0.043 |
+| Amplifier offset at 1 uA | -0.045 | -0.032 | -0.201 |
+| Finite loop gain, 1 uA to 100 uA | -0.055 | -0.048 | -0.417 |
 | Load, 100 uA to 500 uA | -0.024 | -0.029 | -0.096 |
-| Line, 1.6 V to 1.95 V at 100 uA | -0.002 | -0.002 | -0.035 |
-| Systematic total, sum of magnitudes | 0.193 | 0.217 | 0.779 |
-| Amplifier offset, random (sigma of Vos times 1/beta) | 3.903 | 3.967 | 3.837 |
-| Divider mismatch, random | 0.863 | 0.856 | 0.851 |
-| Output sigma, root-sum-square | 3.998 | 4.058 | 3.930 |
-| Output sigma of `mc` (40 seeds) | 3.776 | 3.842 | 3.705 |
-| Agreement of model and `mc` | 5.9% | 5.6% | 6.1% |
+| Line, 1.6 V to 1.95 V at 100 uA | -0.002 | -0.001 | -0.035 |
+| Systematic total, sum of magnitudes | 0.189 | 0.122 | 0.792 |
+| Amplifier offset, random (sigma of Vos times 1/beta) | 4.179 | 4.250 | 4.118 |
+| Divider mismatch, random | 0.934 | 0.920 | 0.918 |
+| Output sigma, root-sum-square | 4.282 | 4.349 | 4.219 |
+| Output sigma of `mc` (40 seeds) | 4.331 | 4.398 | 4.269 |
+| Agreement of model and `mc` | 1.1% | 1.1% | 1.2% |
 
-Against the specification's limits, the systematic total uses at most 0.78 mV of the 25 mV window, and three output sigmas come to 12.2 mV at most by the model (11.5 mV by `mc`) against 20 mV.
+Against the specification's limits, the systematic total uses at most 0.79 mV of the 25 mV window, and three output sigmas come to 13.0 mV at most by the model (13.2 mV by `mc`) against 20 mV.
 
 The amplifier's offset is measured by the open-loop ramp (Procedure for offset simulation of a fully differential opamp, Method 1: Open loop method). VOUT is held at 1.20 V by a source with the 100 uA load resistor on it, INP and FB are driven through 1 kOhm each by a differential ramp, and Vos is where the current of the holding source passes through zero. Each sample ramps up and then down at m = 1 mV/ms and averages the two crossings. Then sigma(Vos) = m sigma(t). The divider's tap is read first in the same sample, with FB undriven. A coarse ramp of ±100 mV at 100 mV/ms finds the crossings, and each slower ramp spans the crossings of the one before it. The amplifier lags its input by about 1.2 mV at 1 mV/ms, and the lag differs slightly between the rising and the falling ramp, because GATE leaves a different rail on each. The systematic terms therefore come from ramps without mismatch at 1 mV/ms and 0.25 mV/ms, extrapolated to zero slope as V(0) = 2 V(m/4) - V(m). They then match `reg` within 0.5 mV at every corner and load that both run.
 
-The model uses the seeds (1 to 40) of `mc` and draws the same devices in the same order, which `tests/test_model_decks.py` holds against `mc`'s decks. Seed by seed, the model's output (VREF - Vos) / beta, less the lag that the 1 mV/ms ramp leaves, follows each `mc` sample with a correlation of 0.9999 at tt, 0.9998 at ss_cold and 1.0000 at ff_hot, and the differences have an rms of 0.04 mV to 0.08 mV (`make model-compare` on R1). The model's output sigma is 5.6% to 6.1% above `mc`'s because the root-sum-square treats the amplifier and divider terms as uncorrelated, while over these 40 seeds their sample correlation is -0.22 to -0.24. Their direct sum spreads by 3.79 mV, 3.87 mV and 3.72 mV.
+The model uses the seeds (1 to 40) of `mc` and draws the same devices in the same order, which `tests/test_model_decks.py` holds against `mc`'s decks. Seed by seed, the model's output (VREF - Vos) / beta, less the lag that the 1 mV/ms ramp leaves, follows each `mc` sample with a correlation of 0.9999 at tt, 0.9998 at ss_cold and 1.0000 at ff_hot, and the differences have an rms of 0.05 mV to 0.08 mV (`make model-compare` on R1). The model's output sigma is 1.1% to 1.2% below `mc`'s because the root-sum-square treats the amplifier and divider terms as uncorrelated, while over these 40 seeds their sample correlation is +0.07 to +0.08. Their direct sum spreads by 4.34 mV, 4.41 mV and 4.29 mV.
 
 As a second view, sigma(Vos) is compared with the closed-loop spread of `mc` with the divider term removed in quadrature and multiplied by 0.5:
 
 | mV | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sigma(Vos), ramp | 1.952 | 1.983 | 1.918 |
-| 0.5 sqrt(sigma(mc)^2 - divider^2) | 1.838 | 1.873 | 1.803 |
+| sigma(Vos), ramp | 2.089 | 2.125 | 2.059 |
+| 0.5 sqrt(sigma(mc)^2 - divider^2) | 2.115 | 2.150 | 2.084 |
 
 ## Trim
 
@@ -132,28 +133,28 @@ The `trim` bench runs this procedure on each of the 40 seeds of `mc` at every co
 
 | Parameter (40 seeds, 100 uA) | tt | ss_cold | ff_hot | Unit | Source | Run |
 |---|---|---|---|---|---|---|
-| Untrimmed sigma at 27 C and 1.8 V | 3.78 | 3.83 | 3.73 | mV | trim bench | R1 |
-| Codes set | 8 to 22 | 8 to 22 | 8 to 22 | | trim bench | R1 |
+| Untrimmed sigma at 27 C and 1.8 V | 4.33 | 4.38 | 4.30 | mV | trim bench | R1 |
+| Codes set | 10 to 25 | 9 to 25 | 10 to 25 | | trim bench | R1 |
 | Seeds at an end of the range | 0 | 0 | 0 | | trim bench | R1 |
-| Trimmed sigma | 0.287 | 0.280 | 0.313 | mV | trim bench | R1 |
-| Trimmed sigma, predicted | 0.306 | 0.341 | 0.331 | mV | model | R1 |
-| Trimmed mean | 1200.02 | 1199.97 | 1199.67 | mV | trim bench | R1 |
-| Largest trimmed error from 1.20 V | 0.50 | 0.52 | 0.93 | mV | trim bench | R1 |
+| Trimmed sigma | 0.308 | 0.341 | 0.338 | mV | trim bench | R1 |
+| Trimmed sigma, predicted | 0.309 | 0.351 | 0.340 | mV | model | R1 |
+| Trimmed mean | 1200.00 | 1199.93 | 1199.70 | mV | trim bench | R1 |
+| Largest trimmed error from 1.20 V | 0.54 | 0.65 | 1.09 | mV | trim bench | R1 |
 
-The trimmed 3 sigma is 0.94 mV at most, against 3 mV. At ff_hot the largest error includes the 0.33 mV by which the mean moves between the trim's 27 C and 1.8 V and the corner's 85 C and 1.95 V, a shift that no single trim can take out. Each trim bench run took 9 to 12 minutes with four ngspice processes (R1, with the other benches running beside it).
+The trimmed 3 sigma is 1.02 mV at most, against 3 mV. At ff_hot the largest error includes the 0.30 mV by which the mean moves between the trim's 27 C and 1.8 V and the corner's 85 C and 1.95 V, a shift that no single trim can take out. Each trim bench run took 8 to 12 minutes with four ngspice processes (R1, with the other benches running beside it).
 
 The model predicts the trimmed sigma from four terms, in root-sum-square. Rounding leaves a uniform error over one step. The trim's own units add their mismatch over the steps that a seed moves, from the kit's mismatch coefficients of res_high_po. The procedure's 1.06 mV differs from the true mean step, which the model reads from the divider's tap at codes 0 and 31. Each seed's output drifts between 27 C and 1.8 V and the corner's own conditions, which the model finds by ramping the 40 seeds again at 27 C and 1.8 V. At tt the two conditions are the same and the drift is zero.
 
 | Term (sigma at VOUT, mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rounding, step / sqrt(12) | 0.306 | 0.308 | 0.306 |
+| Rounding, step / sqrt(12) | 0.308 | 0.309 | 0.307 |
 | Trim units' mismatch | 0.012 | 0.012 | 0.012 |
-| Procedure's step against the mean step | 0.002 | 0.020 | 0.005 |
-| Drift between trim and use | 0 | 0.146 | 0.124 |
-| Trimmed sigma, model | 0.306 | 0.341 | 0.331 |
-| Trimmed sigma, trim bench | 0.287 | 0.280 | 0.313 |
+| Procedure's step against the mean step | 0.023 | 0.045 | 0.007 |
+| Drift between trim and use | 0 | 0.160 | 0.146 |
+| Trimmed sigma, model | 0.309 | 0.351 | 0.340 |
+| Trimmed sigma, trim bench | 0.308 | 0.341 | 0.338 |
 
-The model is 7% to 22% above the bench. Most of the prediction is the rounding term, which assumes residuals spread evenly over a step, and the sample sigma of 40 such residuals scatters by about 7%.
+The model is 0.4% to 3% above the bench in this run, and was 7% to 22% above it with the draws of the earlier run, before the overshoot clamp joined the core. Most of the prediction is the rounding term, which assumes residuals spread evenly over a step, and the sample sigma of 40 such residuals scatters by about 7%.
 
 ## Power-good
 
@@ -164,16 +165,16 @@ PG goes high when VOUT rises past about 1.07 V and low when it falls past about 
 | Rising threshold, VOUT | held output swept up at 1 mV/us | 1.0702 | 1.0734 | 1.0751 | V | extracted leaves | R1 |
 | Falling threshold, VOUT | held output swept down at 1 mV/us | 1.0353 | 1.0368 | 1.0402 | V | extracted leaves | R1 |
 | Hysteresis | | 30.0 | 36.7 | 39.7 | mV | extracted leaves | R1 |
-| Rising threshold, mean less and plus 3 sigma | mismatch, the 40 seeds of `mc` | 1.0589 | | 1.0901 | V | extracted leaves | R1 |
-| Rising threshold sigma | mismatch, 40 seeds | 3.99 | 4.41 | 4.75 | mV | extracted leaves | R1 |
+| Rising threshold, mean less and plus 3 sigma | mismatch, the 40 seeds of `mc` | 1.0593 | | 1.0869 | V | extracted leaves | R1 |
+| Rising threshold sigma | mismatch, 40 seeds | 3.59 | 3.77 | 3.99 | mV | extracted leaves | R1 |
 | PG high after VOUT passes the rising threshold | 10 us and 1 ms supply ramps, 1 uA and 500 uA | 1.6 | 3.6 | 4.6 | us | extracted leaves | R1 |
 | PG low after a fall of VOUT | 1.2 V to 50 mV below the falling threshold in 1 us, from the start of the fall | 2.8 | 3.3 | 4.0 | us | extracted leaves | R1 |
-| PG low in a supply dip to 1.0 V | after VOUT passes the falling threshold, 1 uA and 500 uA | 1.4 | 2.7 | 3.9 | us | extracted leaves | R1 |
+| PG low in a supply dip to 1.0 V | after VOUT passes the falling threshold, 1 uA and 500 uA | 1.4 | 2.8 | 3.9 | us | extracted leaves | R1 |
 | Highest PG before VOUT reaches 1.04 V | VIN from 0.9 V up, 10 us and 1 ms ramps | | | 0.00008 | VIN | extracted leaves | R1 |
 | Move of the amplifier's input at a PG edge | VREF less FB, doubled to the output | 0.44 | 0.46 | 0.57 | mV | extracted leaves | R1 |
 | Supply current of the monitor | 1 uA load, its bias copy included | 146 | 193 | 264 | nA | extracted leaves | R1 (tt), `signoff sim signoff/serldo.toml pg_supply --corner ss_cold,ff_hot` |
 
-The thresholds do not move with the trim code, because SENSE is taken above the trim string. At VIN below 0.9 V PG is not specified. In every start-up run PG stayed under 0.2 VIN from VIN of 0.40 V up and under 0.12 V at any VIN until VOUT reached 1.04 V (R1), so a domain that reads PG at VIN of 0.4 V or more sees it low. On the 10 us ramp VOUT rises fast, and PG goes high with VOUT at 1.11 V to 1.12 V, after its delay. At the six crossings of process, supply, temperature and passives every power-good figure above stayed within its row (R6): rising threshold 1.070 V to 1.076 V, PG high within 4.1 us, low within 3.6 us after the fall and within 3.2 us in the dip.
+The thresholds do not move with the trim code, because SENSE is taken above the trim string. At VIN below 0.9 V PG is not specified. In every start-up run PG stayed under 0.2 VIN from VIN of 0.40 V up and under 0.12 V at any VIN until VOUT reached 1.04 V (R1), so a domain that reads PG at VIN of 0.4 V or more sees it low. On the 10 us ramp VOUT rises fast, and PG goes high with VOUT at 1.11 V to 1.12 V, after its delay. At the six crossings of process, supply, temperature and passives every power-good figure above stayed within its row (R6): rising threshold 1.070 V to 1.076 V, PG high within 4.0 us, low within 3.5 us after the fall and within 3.1 us in the dip.
 
 The kick row doubles the spike on the amplifier's input, which the loop's bandwidth of tens of kHz filters, so it bounds the move of VOUT from above. It comes from the leaves' own extraction and leaves out the macro's wiring, where VREF's row runs beside SENSE's for most of its length (16 fF, R5).
 
@@ -184,18 +185,33 @@ The output noise is an estimate from `.noise` on the regulating operating point,
 | Corner | Load | Density at 1 kHz (nV/rtHz) | Density at 10 kHz (nV/rtHz) | 10 Hz to 100 kHz (uV rms) |
 |---|---|---|---|---|
 | tt | 1 uA | 817 | 755 | 140 |
-| tt | 500 uA | 816 | 633 | 149 |
+| tt | 500 uA | 816 | 633 | 148 |
 | ss_cold | 1 uA | 755 | 668 | 124 |
 | ss_cold | 500 uA | 753 | 563 | 133 |
-| ff_hot | 1 uA | 879 | 827 | 159 |
+| ff_hot | 1 uA | 879 | 828 | 158 |
 | ff_hot | 500 uA | 878 | 706 | 167 |
 
 The amplifier runs at tens of nA a branch, so its thermal noise dominates above 1 kHz, and flicker noise dominates below it. The divider adds about 100 nV/rtHz. At 500 uA the noise extends past 100 kHz toward 1 MHz, so a wider band gives more.
 
+## Supply dips
+
+A dip of VIN below dropout drives GATE to its floor, and when VIN returns the pass device is hard on, so VOUT would follow VIN up. An overshoot clamp in the core watches the rise of VOUT through a 0.31 pF capacitor and pulls GATE to VIN while VOUT rises faster than about 0.2 V/us. VOUT then rises near that rate until the loop takes over. The clamp draws no current beyond its rest current of 60 nA at tt, and at rest it puts about 1 pA into GATE. The soft start and every small-signal row stay below its trip rate.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Peak, dip to 1.0 V | 50 us, back in 1 us, 1 uA | 1.2012 | 1.2003 | 1.2080 | V | extracted leaves | R1 |
+| Peak, dip to 1.0 V | 500 uA | 1.1999 | 1.1999 | 1.1995 | V | extracted leaves | R1 |
+| Peak, dip to 1.3 V | 1 uA | 1.2170 | 1.2138 | 1.2224 | V | extracted leaves | R1 |
+| Peak, dip to 1.3 V | 500 uA | 1.2578 | 1.2679 | 1.2644 | V | extracted leaves | R1 |
+| Clamp's rest current | | 59.7 | 42.2 | 86.7 | nA | schematic | R4 |
+| Clamp's current into GATE at rest | | 0.80 | 0.59 | 1.67 | pA | schematic | R4 |
+| Rise of VOUT that trips the clamp | 0.3 V step at a constant rate | 0.2 | 0.2 | 0.3 | V/us | schematic | R4 |
+
+In a dip to 1.0 V the output falls with VIN, to 0.45 V at ss_cold and 500 uA, where the pass device cannot carry the load at VIN = 1.0 V. After the return it is back within 2% of 1.20 V 19 us to 32 us later at 1 uA and 18 us to 49 us later at 500 uA (R1, `brownout`). At 500 uA the clamp trips as VOUT starts to climb, so the output dips once more while the loop brings GATE back down from VIN, and the recovery takes 5 us to 9 us longer than without the clamp (11 us to 43 us on the schematic). In a dip to 1.3 V the output stays near 1.20 V, the clamp does not trip, and the peak is that of a line step. At the six crossings the peak was 1.279 V at most, in a dip to 1.3 V at 500 uA at ss_cold with resistors and MIM low, and 1.268 V at most in a dip to 1.0 V (R6). Without the clamp, a dip to 1.0 V overshot to 1.387 V at tt, 1.326 V at ss_cold and 1.408 V at ff_hot at 1 uA (`doc/attempts/brownout.md`). The rows cover dips of 50 us, and shorter dips were not simulated.
+
 ## Behaviour that no row binds
 
-- **Inrush at start-up.** When the output hold releases on the 10 us ramp, GATE falls from VIN and VOUT steps up before the soft start takes over. The supply's peak current is then 2.30 mA at tt, 1.56 mA at ss_cold and 1.94 mA at ff_hot (R4, 10 ns time step), against the 500 uA load. The rest of the start-up is a soft ramp with no overshoot.
-- **Recovery from a supply dip.** A dip of VIN to 1.0 V for 50 us, recovered in 1 us, overshoots to 1.387 V at tt, 1.326 V at ss_cold and 1.408 V at ff_hot at 1 uA, and to 1.297 V at most at 500 uA (R4). At 1 uA the output is back within 2% of 1.20 V 56 us to 86 us after the supply returns. The overshoot is above the 1.32 V that start-up must respect. In dropout the loop drives GATE to its floor, and when VIN returns the pass device stays hard on until the loop catches up. A recovery at the start-up ramp's rate (0.16 V/us) peaked at 1.320 V at tt on the schematic, before the core was drawn (`doc/attempts/brownout.md`).
+- **Inrush at start-up.** When the output hold releases on the 10 us ramp, GATE falls from VIN and VOUT steps up before the soft start takes over. The supply's peak current is then 2.25 mA at tt, 1.53 mA at ss_cold and 1.92 mA at ff_hot (R4, 10 ns time step), against the 500 uA load. The rest of the start-up is a soft ramp with no overshoot.
 
 ## Layout
 
@@ -216,7 +232,7 @@ The divider senses VOUT at the pass device's drain by its own wire, so a drop al
 
 ## Plots
 
-All plots come from `make datasheet` (R3, with the `mc` and `model` runs at tt, the `trim` runs at the three corners and the `pg` runs at 500 uA that it makes), drawn by `tools/datasheet_plots.py`. The layout pictures are drawn by `make layout-png`.
+All plots come from `make datasheet` (R3, with the `mc` and `model` runs at tt, the `trim` runs at the three corners the `pg` runs at 500 uA and the `brownout` runs in dips to 1.0 V that it makes), drawn by `tools/datasheet_plots.py`. The layout pictures are drawn by `make layout-png`.
 
 ![Start-up](img/startup.png)
 
@@ -231,6 +247,8 @@ All plots come from `make datasheet` (R3, with the `mc` and `model` runs at tt, 
 ![Trim](img/trim.png)
 
 ![Power-good](img/power_good.png)
+
+![Supply dip](img/brownout.png)
 
 ![Output noise](img/noise.png)
 
