@@ -2,8 +2,8 @@
 
 .subckt serldo_clamp VIN VSS VOUT GATE IB
 
-* sense capacitor, 0.31 pF from VOUT onto D, D on the top plate
-* A rise of VOUT faster than about 0.3 V/us pushes more than 80 nA into D and trips the clamp.
+* sense capacitor, 0.30 pF from VOUT onto D, D on the top plate
+* A rise of VOUT faster than 0.2 V/us to 0.3 V/us pushes 60 nA to 90 nA into D and trips the clamp.
 * The soft start rises at 0.02 V/us to 0.03 V/us and is left alone.
 XCD D VOUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 

@@ -355,7 +355,7 @@ The drawn monitor is 31.1 um by 51.6 um and passes both DRC decks and LVS (22 de
 The overshoot clamp
 -------------------
 
-``serldo_clamp`` is a third block of the core, drawn with it and instanced after the amplifier and the divider. A 12 um by 12 um MIM (0.31 pF) from VTOP, the divider's sense of VOUT, carries Cs dVOUT/dt onto node D, an nfet_01v8 diode of 1/2 that a 1/20 pfet_01v8_lvt source holds just conducting. The diode's copy pulls the node TRIP against a source five times its rest current, so TRIP falls once VOUT rises faster than about 0.2 V/us, and a pfet_01v8 of 2/0.5 then pulls GATE towards VIN, which turns the pass device off. VOUT then rises near the trip rate until the loop takes over, which it can at that rate. The clamp's bias is its own, a 1/20 lvt diode fed from IB by three 0.5/20 NMOS in series, because the amplifier's pfet_01v8 bias has no headroom at VIN = 1.0 V and ss_cold (``doc/failures/clamp-bias-starved-in-dip.md``). The soft start rises at 0.02 V/us to 0.03 V/us and does not trip it, and neither does any row's small signal. The figures come from ``signoff run`` of every configuration on the commit that added the clamp.
+``serldo_clamp`` is a third block of the core, drawn with it and instanced after the amplifier and the divider. A 12 um by 12 um MIM (0.30 pF) from VTOP, the divider's sense of VOUT, carries Cs dVOUT/dt onto node D, an nfet_01v8 diode of 1/2 that a 1/20 pfet_01v8_lvt source holds just conducting. The diode's copy pulls the node TRIP against a source five times its rest current, so TRIP falls once VOUT rises faster than about 0.2 V/us, and a pfet_01v8 of 2/0.5 then pulls GATE towards VIN, which turns the pass device off. VOUT then rises near the trip rate until the loop takes over, which it can at that rate. The clamp's bias is its own, a 1/20 lvt diode fed from IB by three 0.5/20 NMOS in series, because the amplifier's pfet_01v8 bias has no headroom at VIN = 1.0 V and ss_cold (``doc/failures/clamp-bias-starved-in-dip.md``). The soft start rises at 0.02 V/us to 0.03 V/us and does not trip it, and neither does any row's small signal. The figures come from ``signoff run`` of every configuration on the commit that added the clamp.
 
 .. list-table::
    :header-rows: 1

@@ -106,7 +106,7 @@ Each block is one hand-written ngspice subcircuit under `cells/`, with the reaso
 | `serldo_ea` | VIN VSS INP INN OUT CC IB | Folded cascode with a pfet_01v8_lvt pair, stacked NMOS sinks, NMOS cascodes and a PMOS cascode mirror. CC is the source of the output-side cascode. OUT is held at VIN until the amplifier's own bias flows. |
 | `serldo_pass` | VIN GATE VOUT CC | pfet_01v8 pass device (W = 160 um, L = 0.18 um), Cc (8.7 pF, cap_mim_m3_1) from VOUT to CC, and a 200 kOhm res_high_po with 2 pF of cap_mim_m3_1 in series from GATE to VIN. Drawn. |
 | `serldo_div` | VTOP FB VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | res_high_po divider, eight 37.5 kOhm units a leg and a dummy at each end, with a trim string of 32 steps of 269.6 Ohm between the legs (each step eight 0.69 um units in parallel), a binary tree of nfet_01v8_lvt switches that takes FB from one of 32 nodes, and the pins' inverters. All pins low select the middle node. SENSE is the node one unit above the string, 0.569 of VTOP. |
-| `serldo_clamp` | VIN VSS VOUT GATE IB | Overshoot clamp: a 0.31 pF MIM from VOUT into an nfet_01v8 diode that a pfet_01v8_lvt source holds just conducting, its copy against a trip current five times the rest current, and a pfet_01v8 pull-up of GATE to VIN that turns on when VOUT rises faster than about 0.2 V/us. Its own lvt bias of about 20 nA from IB. 60 nA at tt at rest, about 1 pA into GATE. |
+| `serldo_clamp` | VIN VSS VOUT GATE IB | Overshoot clamp: a 0.30 pF MIM from VOUT into an nfet_01v8 diode that a pfet_01v8_lvt source holds just conducting, its copy against a trip current five times the rest current, and a pfet_01v8 pull-up of GATE to VIN that turns on when VOUT rises faster than about 0.2 V/us. Its own lvt bias of about 20 nA from IB. 60 nA at tt at rest, about 1 pA into GATE. |
 | `serldo_core` | VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | Amplifier, divider and overshoot clamp, with INN on FB and the clamp between VTOP and OUT. Drawn. |
 | `serldo_pg` | VIN VSS REF SENSE IB PG | Power-good comparator: an nfet_01v8_lvt pair on an NMOS tail, lvt PMOS loads with cross-coupled devices for hysteresis, an output stage and a push-pull buffer at VIN levels. PG is held low until the pair's own current flows. Drawn. |
 | `serldo` | VIN VSS VREF VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG | Bias, core, pass device and power-good monitor, with VTOP on VOUT, REF on VREF and the monitor last. Drawn as a macro of the four leaves. |

@@ -195,7 +195,7 @@ The amplifier runs at tens of nA a branch, so its thermal noise dominates above 
 
 ## Supply dips
 
-A dip of VIN below dropout drives GATE to its floor, and when VIN returns the pass device is hard on, so VOUT would follow VIN up. An overshoot clamp in the core watches the rise of VOUT through a 0.31 pF capacitor and pulls GATE to VIN while VOUT rises faster than about 0.2 V/us. VOUT then rises near that rate until the loop takes over. The clamp draws no current beyond its rest current of 60 nA at tt, and at rest it puts about 1 pA into GATE. The soft start and every small-signal row stay below its trip rate.
+A dip of VIN below dropout drives GATE to its floor, and when VIN returns the pass device is hard on, so VOUT would follow VIN up. An overshoot clamp in the core watches the rise of VOUT through a 0.30 pF capacitor and pulls GATE to VIN while VOUT rises faster than about 0.2 V/us. VOUT then rises near that rate until the loop takes over. The clamp draws no current beyond its rest current of 60 nA at tt, and at rest it puts about 1 pA into GATE. The soft start and every small-signal row stay below its trip rate.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|

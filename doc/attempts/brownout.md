@@ -17,18 +17,18 @@ A dip to 0.5 V re-arms the output hold and peaks at 1.202 V. A larger snubber ca
 
 ## Attempt 2: a rise-rate clamp on the amplifier's bias
 
-A comparator fed by the rise itself needs no time to decide. A small MIM from VOUT pushes Cs dVOUT/dt into an NMOS diode (node D) that a PMOS source holds just conducting. A copy of the diode pulls the node TRIP against a larger PMOS source, and once the copy's current exceeds it, TRIP falls and a PMOS pulls GATE to VIN. The clamp draws only its rest currents, and at rest TRIP sits within a few tens of mV of VIN, so the pull-up leaks about 1 pA into GATE. Both PMOS sources were copies of the amplifier's VBP (a 0.42 pF sense capacitor, 27 nA into D, a 2/10 trip source of 150 nA).
+A comparator fed by the rise itself needs no time to decide. A small MIM from VOUT pushes Cs dVOUT/dt into an NMOS diode (node D) that a PMOS source holds just conducting. A copy of the diode pulls the node TRIP against a larger PMOS source, and once the copy's current exceeds it, TRIP falls and a PMOS pulls GATE to VIN. The clamp draws only its rest currents, and at rest TRIP sits within a few tens of mV of VIN, so the pull-up leaks about 1 pA into GATE. Both PMOS sources were copies of the amplifier's VBP (a 0.40 pF sense capacitor, 27 nA into D, a 2/10 trip source of 150 nA).
 
 With an ideal 150 nA bias in place of VBP, a dip to 1.0 V at 1 uA peaked at 1.201 V to 1.203 V on the three extracted leaves. With VBP itself (`brownout` on the schematic, 1 uA, dip to 1.0 V):
 
 | Sense capacitor | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | none | 1.380 V | 1.321 V | 1.396 V |
-| 0.42 pF | 1.278 V | 1.275 V | 1.320 V |
-| 0.55 pF | 1.244 V | 1.275 V | 1.257 V |
+| 0.40 pF | 1.278 V | 1.275 V | 1.320 V |
+| 0.52 pF | 1.244 V | 1.275 V | 1.257 V |
 
 At ss_cold the clamp never tripped. VBP has no headroom at VIN = 1.0 V there, so D was left 133 mV below its rest by the fall of VOUT at the start of the dip (`doc/failures/clamp-bias-starved-in-dip.md`).
 
 ## Attempt 3: the clamp with its own lvt bias
 
-The clamp (`serldo_clamp`, drawn in the core) takes its currents from a 1/20 pfet_01v8_lvt diode fed from IB by three 0.5/20 NMOS in series, about 20 nA, and its sense capacitor is 0.31 pF. It trips at a rise of about 0.2 V/us at tt and ss_cold and 0.3 V/us at ff_hot (`clamp`, schematic), above the soft start's 0.02 V/us to 0.03 V/us. On the three extracted leaves the peak is 1.1995 V to 1.208 V in dips to 1.0 V, and 1.214 V to 1.268 V in dips to 1.3 V, where the clamp does not trip and the overshoot is the line step's (`signoff sim signoff/serldo.toml brownout --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4 --at vdip=1.0,1.3`). The row is met, and the item left `signoff/pending`.
+The clamp (`serldo_clamp`, drawn in the core) takes its currents from a 1/20 pfet_01v8_lvt diode fed from IB by three 0.5/20 NMOS in series, about 20 nA, and its sense capacitor is 0.30 pF. It trips at a rise of about 0.2 V/us at tt and ss_cold and 0.3 V/us at ff_hot (`clamp`, schematic), above the soft start's 0.02 V/us to 0.03 V/us. On the three extracted leaves the peak is 1.1995 V to 1.208 V in dips to 1.0 V, and 1.214 V to 1.268 V in dips to 1.3 V, where the clamp does not trip and the overshoot is the line step's (`signoff sim signoff/serldo.toml brownout --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4 --at vdip=1.0,1.3`). The row is met, and the item left `signoff/pending`.
