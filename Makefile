@@ -19,6 +19,7 @@ gds:
 	python3 layout/serldo_bias.py --out build/gds/serldo_bias.gds
 	python3 layout/serldo_pass.py --out build/gds/serldo_pass.gds
 	python3 layout/serldo_pg.py --out build/gds/serldo_pg.gds
+	python3 layout/serldo_trimin.py --out build/gds/serldo_trimin.gds
 	python3 layout/serldo.py --out build/gds/serldo.gds --lef build/lef/serldo.lef
 
 # refresh the committed LEF view after the macro changes
@@ -64,7 +65,7 @@ review: gds
 CROSSINGS := ff_hot_lowv,ss_hot,ff_cold,ss_cold_rclow,ff_hot_rchigh,tt_rchigh
 crossings: gds
 	mkdir -p build/crossings
-	for bench in reg startup loop step bias line pg brownout; do \
+	for bench in reg startup loop step bias line pg brownout trimpin; do \
 		signoff sim tests/cases/serldo_crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.txt; \
 	done
 
@@ -79,6 +80,7 @@ datasheet: gds layout-png
 	signoff sim signoff/serldo.toml model --corner tt
 	signoff sim signoff/serldo.toml noise --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4
 	signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot
+	signoff sim signoff/serldo.toml trimcode --corner tt,ss_cold,ff_hot
 	signoff sim signoff/serldo.toml pg --corner tt,ss_cold,ff_hot --at iload=5e-4 --at tramp=1e-5,1e-3
 	signoff sim signoff/serldo.toml brownout --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4 --at vdip=1.0
 	python3 tools/datasheet_plots.py build/signoff --out doc/img

@@ -14,11 +14,12 @@ Rref vref_src vref 50k
 * blocks in the order of serldo; the comparator's supply and its bias copy read through sources
 Xbias vin 0 ib ibpg_bias serldo_bias
 Vibpg ibpg_bias ibpg 0
-* TRIM0 to TRIM4 tied to VSS, the middle code
-Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 sense serldo_core
+* TRIM0 to TRIM4 tied to VSS at the level shifters, the middle code
+Xcore vin 0 vref fb vout gate cc ib t0 t1 t2 t3 t4 sense serldo_core
 Xpass vin gate vout cc serldo_pass
 Vpgsupply vin vin_pg 0
 Xpg vin_pg 0 vref sense ibpg pg serldo_pg
+Xtrim vin 0 vout 0 0 0 0 0 t0 t1 t2 t3 t4 serldo_trimin
 
 * power-good into its 1 pF
 Cpg pg 0 1p

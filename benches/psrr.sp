@@ -13,10 +13,11 @@ Rref vref_src vref 50k
 * blocks in the order of serldo, with IB read through Vib
 Xbias vin 0 ib_bias ibpg serldo_bias
 Vib ib_bias ib 0
-* TRIM0 to TRIM4 tied to VSS, the middle code
-Xcore vin 0 vref fb vout gate cc ib 0 0 0 0 0 sense serldo_core
+* TRIM0 to TRIM4 tied to VSS at the level shifters, the middle code
+Xcore vin 0 vref fb vout gate cc ib t0 t1 t2 t3 t4 sense serldo_core
 Xpass vin gate vout cc serldo_pass
 Xpg vin 0 vref sense ibpg pg serldo_pg
+Xtrim vin 0 vout 0 0 0 0 0 t0 t1 t2 t3 t4 serldo_trimin
 Cpg pg 0 1p
 
 * domain load

@@ -426,3 +426,79 @@ The drawn clamp sits right of the NMOS bank in the core, its PMOS in their own n
 
 The trip rate rests on the ratio of the trip source to the copy of D's rest current, whose smallest devices, the nfet 1/2 pair in weak inversion, were estimated by hand at about 10% of current sigma (a threshold sigma near 3 mV against an n kT/q of about 36 mV). With the trip source 30% larger than drawn (``brownout`` on the schematic, 1 uA, dip to 1.0 V), the peak was 1.207 V, 1.210 V and 1.232 V at tt, ss_cold and ff_hot, and 1.261 V, 1.235 V and 1.289 V with it 60% larger. No mismatch run of ``brownout`` was made.
 
+
+Review of the macro and the trim, and the plan to integrate
+-----------------------------------------------------------
+
+The landings that drew the pass device and the bias, assembled the macro with its LEF, and added the trim were read as an integrator would, by running CI whole on a clean clone with an empty HOME (1060 s, SIGNOFF PASS on bias, core, pass, macro and serldo), reading the configurations, the faults, the layout scripts and the LEF, and running cases on the three extracted leaves at tt, ss_cold and ff_hot: TRIM pins driven from the 1.2 V domain, and a short of VOUT after start-up. The plan gained its last part, which makes the trim pins safe at the domain's levels, adds a current limit and gives the integrator's views. The table keeps the findings that this landing closes. The current limit's findings stay with the current limit, which comes next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix, and its state
+     - Test or run, and what it printed
+   * - TRIM pins at the domain's own levels. The register that holds the code sits in the 1.2 V domain, but each pin fed a minimum inverter on VIN. With TRIM0 to TRIM3 at 1.2 V and 1 uA, the ground current rose by 0.71 uA at tt and by 30.0 uA at ff_hot (34.5 uA against 4.6 uA), against 6 uA.
+     - critical
+     - Each pin reads high from 1.0 V to VIN through a level shifter with no DC path, at most 10 nA a pin at ff_hot, and with every pin low the middle tap stays connected before VOUT exists. Closed by ``serldo_trimin``, below.
+     - ``trimpin`` in ``signoff run signoff/serldo.toml``, codes 0, 15 and 31 at the three corners: at most 0.001 nA a high pin and 0.000001 mV between pins at 1.2 V and at VIN, and a ground current of 4.92 uA at most with every pin high at either level. The same bench on the earlier top level, with the pins on the inverters, gave 0.21 uA a pin at tt and 8.2 uA a pin at ff_hot (45.8 uA of ground current) while the output moved by only 0.011 mV. ``startup`` and ``startup_peak_slow`` kept their figures.
+   * - The trim's bit-order fault was aimed at the 40-seed trim bench, which a fault reruns at every corner, and CI grew to 1060 s.
+     - minor
+     - Step, monotonicity and span move to ``trimcode``, one transient a corner without mismatch, and the fault fails ``trim_monotonic`` there. The ``trim`` bench keeps the trimmed-sigma rows.
+     - ``fault_trim_bit_order`` caught by trim_monotonic at -17.22 mV (-17.19 mV to -17.22 mV over the corners) in 129 s, where the trim bench had taken 490 s. The CI log prints each configuration's time and the whole.
+   * - The macro's wiring (GATE 52 fF, CC 162 fF, IB 97 fF) was simulated only at DC: ``macro_vout`` was an operating point, and every transient ran on the leaves' own extractions.
+     - minor
+     - The macro's row is the 5 uA to 50 uA load step on its flat extraction at every corner, printed only when VOUT before the step is within 25 mV of 1.20 V, so that a dead macro prints nothing and fails. Own limit 50 mV.
+     - ``macro_undershoot`` in ``signoff run signoff/macro.toml``: 38.6 mV, 34.7 mV and 42.2 mV at tt, ss_cold and ff_hot, against 38.2 mV, 34.4 mV and 41.9 mV on the leaves' own extractions, with VOUT at 1.1999 V to 1.2000 V before the step.
+   * - ``.ci/run`` installed Python packages with pip into whatever ``python3`` came first on PATH. With a bare PATH and an empty HOME the system Python is externally managed and refused, and CI failed before any check.
+     - minor
+     - ``.ci/run`` installs into a virtual environment of its own under ``build/venv``.
+     - ``.ci/run`` on a clean clone under ``env -i`` with a bare PATH, an empty HOME and CI=true.
+   * - The committed LEF did not say that ``layout/serldo.py`` writes it.
+     - minor
+     - Its first line names the script and ``make lef``.
+     - Reading ``lef/serldo.lef``, which the macro's configuration holds against the one that ``make gds`` builds.
+   * - Any current into GATE is an offset: the amplifier's Gm is about 3 uS at ff_hot, so 1 nA into GATE is 0.67 mV at VOUT, and a common shift leaves the trimmed sigma unchanged, so no row would see it.
+     - major
+     - The worst trimmed error over the 40 seeds becomes a row of at most 3 mV at every corner. The bound of 0.15 nA into GATE for the limiter's pull-up comes with the current limit. The overshoot clamp puts 0.59 pA to 1.67 pA into GATE at rest.
+     - ``trim_worst_error`` in ``signoff run signoff/serldo.toml``: 0.54 mV, 0.65 mV and 1.09 mV at tt, ss_cold and ff_hot.
+
+The TRIM pins' level shifters
+-----------------------------
+
+``serldo_trimin`` is a fifth drawn leaf, placed last in ``serldo`` and in the model's ramp deck, between the TRIM pins and the core's trim ports. Each pin has a cross-coupled pfet_01v8 pair on VIN (0.42/4), pulled down by an nfet_01v8 of 1/0.5 on the pin and another on the pin's inverse, which an inverter on VOUT (0.42/1 both) makes. Whichever side is low holds its PMOS off, so there is no DC path in either state, and the core's own inverters on VIN now see only 0 V or VIN. An NMOS keeper (0.42/1) makes the latch a full inverter on the output's side, so that while VIN rises with VOUT absent the output stays low and the middle code is selected. The figures come from ``signoff run`` of every configuration on the commit that added the shifters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (tt, ss_cold, ff_hot)
+     - With the level shifters
+     - Budget
+   * - Current a pin, the shifters alone, pins at 0 V, 1.2 V or VIN
+     - 0.0076, 0.0068, 0.0185 nA
+     - 10 nA
+   * - Ground current a high pin in the regulator, codes 0, 15 and 31
+     - 0.0003, 0.0002, 0.0010 nA at most
+     - 10 nA
+   * - Ground current at 1 uA, every pin low, at 1.2 V, at VIN
+     - 3.993, 3.991, 3.991 uA at tt; 4.907, 4.923, 4.923 uA at ff_hot
+     - 6 uA
+   * - Rising and falling trip points of a pin, no mismatch
+     - 0.727 and 0.417 V; 0.740 and 0.363 V; 0.704 and 0.446 V (0.792 and 0.359 V at ss_cold and 1.95 V)
+     - below 1.0 V, above 0.3 V
+   * - Trip points, mean plus and less 3 sigma, 40 seeds, ss_cold at 1.6 V and 1.95 V
+     - 0.810 V at most, 0.341 V at least
+     - below 1.0 V, above 0.3 V
+   * - Highest output while VIN rises with VOUT absent, 10 us and 1 ms ramps
+     - 0.071, 0.086, 0.053 V (0.088 V at ss_cold and 1.95 V)
+     - 0.3 V
+   * - Core and macro LVS
+     - 414 devices and 14 ports; 510 devices and 10 ports
+     -
+
+The shifters are 40.1 um by 18.8 um, DRC- and LVS-clean alone (35 devices and 13 ports), with 121 fF of wiring. They sit in the macro below the VIN rail above the core's divider, where there was room beside the bias, so the macro kept its size. TRIM0 to TRIM4 now leave the top edge above them at a pitch of 7.2 um to 7.4 um, and their outputs reach the core's trim ports by five met3 lines. Every locked row and every earlier own row kept its figure at the digits of the overshoot clamp's table above, the ``mc`` and model sigmas included, except the start-up settling at ss_cold, 78.11 us against 78.13 us. The ``mc`` draws are unchanged because the shifters' devices come after every other leaf's in each deck, as the device-order test holds with fixtures remade from the new decks. The falling trip point is 32 mV lower on the extraction than on the schematic at ss_cold (0.363 V against 0.395 V), and with mismatch it keeps 41 mV above 0.3 V.
+
+The trim's step, monotonicity and span come from ``trimcode``, which counts the pins through the 32 codes at 1.2 V in one transient at 100 uA. The first version read each code after 20 us and gave a smallest step of -1.03 mV at tt, because the sweep began with a fall of 16.8 mV that the load discharges at only 0.1 mV/us and the loop settles with a time constant of about 10 us (``doc/failures/trimcode-unsettled-windows.md``). Code 0 is now set 250 us before the sweep and each code held for 80 us, and the figures agree with the earlier separate runs within 0.005 mV. ``mc`` and the trim procedure now step the transient at 1 us instead of 0.1 us, which read the settled output within 0.1 uV of the finer step on a seed at ss_cold, and ``mc`` gave the same sigmas to the digits that the report prints. The model's runs at the trim's conditions are fine ramps alone over the span of the same seed's fine ramp at the corner, since a seed's crossings move by under 0.6 mV between the two conditions. The model's output sigmas kept their figures, and its divider-ratio term moved by up to 0.08 mV (at ss_cold) and its mean step by 0.003 mV, because the tap is read with the amplifier near balance, where the input pair's gate current through the divider shifts the read by a few parts in 10^5 with any change to the deck (``doc/failures/model-tap-read-state.md``). Its trimmed sigma is now 0.307 mV, 0.345 mV and 0.347 mV against the bench's 0.308 mV, 0.341 mV and 0.338 mV. The 22% gap at ss_cold that the review noted came mostly from that draw of 40 seeds, and the model's drift term still errs high by 25% to 30% (``doc/failures/model-trimmed-sigma-high.md``).

@@ -624,12 +624,13 @@ def layer_extents(cell):
     return extents
 
 
-def write_lef(name, size, pins, obstructions, out):
+def write_lef(name, size, pins, obstructions, out, writer):
     """LEF view of a block: its size, pins as (net, direction, use, layer, box) and obstructions as (layer, box), in nm."""
     def rect(box):
         return "RECT " + " ".join(f"{value / 1000:.3f}" for value in box) + " ;"
 
-    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}",
+    lines = [f"# {name} LEF view, written by {writer} (make lef); edit the script, not this file", "",
+             "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}",
              "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {size[0] / 1000:.3f} BY {size[1] / 1000:.3f} ;"]
     for net in dict.fromkeys(pin[0] for pin in pins):

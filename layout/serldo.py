@@ -9,6 +9,7 @@ import serldo_bias
 import serldo_core
 import serldo_pass
 import serldo_pg
+import serldo_trimin
 from draw import LAYER, LAYER_NAMES, LEF_LAYERS, Drawing, layer_extents, port_boxes, write_gds, write_lef
 
 RAIL = 3000            # VIN rail, and the VSS pin's met3
@@ -18,6 +19,7 @@ ROW_PITCH = 1200
 CELL_GAP = 3000        # between the monitor and the bias, and between the bias and the core
 ROUTE_GAP = 4000       # between the core and the pass, for the GATE and CC drops
 RISER = 300            # met2 risers from a leaf's ring to a rail
+TRIM_GAP = 500         # between the level shifters and the VTOP riser on their right
 
 
 def box_of(cell):
@@ -52,8 +54,22 @@ def clear_spots(cell, origin, layer, x0, x1, y0, y1, count, keep=500):
     return [free[step // 2 + number * step] for number in range(count)]
 
 
+def highest(cell, origin, layer, x0, x1):
+    """Top edge of the cell's shapes of `layer` that overlap [x0, x1], in the macro's coordinates."""
+    tops = []
+    for polygon in cell.get_polygons():
+        if (polygon.layer, polygon.datatype) != LAYER[layer]:
+            continue
+        (a, b), (c, e) = polygon.bounding_box()
+        box = shifted((round(a * 1000), round(b * 1000), round(c * 1000), round(e * 1000)), *origin)
+        if box[0] < x1 and box[2] > x0:
+            tops.append(box[3])
+    return max(tops, default=None)
+
+
 def build():
     bias, core, passing, monitor = serldo_bias.build(), serldo_core.build(), serldo_pass.build(), serldo_pg.build()
+    trimin = serldo_trimin.build()
     d = Drawing("serldo")
 
     # placement: monitor, bias, core and pass in a row above the VSS rail
@@ -84,8 +100,18 @@ def build():
     vin_pin = d.rect("met3", 0, vin_y0, right, vin_y0 + RAIL)
     vin_mid = vin_y0 + RAIL // 2
 
-    # VIN from the rings of the monitor, the bias and the core, by met2 risers
-    for cell, at in ((monitor, pg_at), (bias, bias_at), (core, core_at)):
+    # place the level shifters over the divider
+    vtop = port(core, "VTOP", core_at)
+    trim_box = box_of(trimin)
+    trim_at = (vtop[0] - TRIM_GAP - trim_box[2], vin_y0 - 900 - trim_box[3])
+    trim_x0, trim_x1 = trim_at[0] + trim_box[0], trim_at[0] + trim_box[2]
+    assert trim_x0 >= bias_at[0] + bias_box[2] + 1000, "the level shifters reach the bias"
+    below = max(highest(core, core_at, layer, trim_x0, trim_x1) or 0 for layer in ("nwell", "met1", "met2", "met3"))
+    assert trim_at[1] + trim_box[1] >= below + 1000, "the level shifters meet the core"
+    d.cell.add(gdstk.Reference(trimin, (trim_at[0] / 1000, trim_at[1] / 1000)))
+
+    # VIN from the leaves' rings and the level shifters' bar, by met2 risers
+    for cell, at in ((monitor, pg_at), (bias, bias_at), (core, core_at), (trimin, trim_at)):
         ring = max(port_boxes(cell, "VIN"), key=lambda b: b[3] - b[1])
         ring = shifted(tuple(ring[1:]), *at)
         ring_y = (ring[1] + ring[3]) // 2
@@ -149,7 +175,6 @@ def build():
     d.via3(sense_x, sense_y)
     riser(sense_x, sense_y - 200, row_y["sense"] + 200)
     d.via3(sense_x, row_y["sense"])
-    vtop = port(core, "VTOP", core_at)
     vtop_x = (vtop[0] + vtop[2]) // 2
     d.rect("met2", vtop[0], vtop[1], vtop[2], row_y["sense"] + 185)
     d.via2(vtop_x, row_y["sense"])
@@ -176,11 +201,39 @@ def build():
     pg_port = port(monitor, "PG", pg_at)
     pg_pin = d.rect("met4", pg_port[0], pg_port[3] - 200, pg_port[2], top)
 
-    # trim pins straight up from the core's top edge
+    # trim pins straight up from the level shifters' inputs
     trim_pins = []
     for net in serldo_core.TRIM_PINS:
-        box = port(core, net, core_at)
+        box = port(trimin, net, trim_at)
         trim_pins.append((net, "INPUT", "SIGNAL", "met4", d.rect("met4", box[0], box[3] - 200, box[2], top)))
+
+    # run each shifted trim line to the core's port of the pin's name
+    # The lines cross on met3 under the level shifters' NMOS row, where the leaf draws no met3.
+    lines = [(port(trimin, net.replace("TRIM", "T"), trim_at), port(core, net, core_at))
+             for net in serldo_core.TRIM_PINS]
+    line_y0 = min(source[1] for source, _ in lines) + 300
+    line_x1 = max(target[2] for _, target in lines)
+    core_top = highest(core, core_at, "met3", trim_x0, line_x1)
+    assert line_y0 - 200 >= core_top + 300, "the trim lines meet the core's met3"
+    for number, (source, target) in enumerate(lines):
+        source_x, target_x = (source[0] + source[2]) // 2, (target[0] + target[2]) // 2
+        y = line_y0 + number * 800
+        assert source[1] + 200 <= y <= source[3] - 200 and target[1] + 200 <= y <= target[3] - 200
+        d.via3(source_x, y)
+        d.rect("met3", source_x - 200, y - 200, target_x + 200, y + 200)
+        d.via3(target_x, y)
+
+    # tap VOUT from the VTOP riser
+    vout = port(trimin, "VOUT", trim_at)
+    vout_x, vout_y = vout[2] - 300, (vout[1] + vout[3]) // 2
+    d.via1(vout_x, vout_y)
+    d.rect("met2", vout_x - 150, vout_y - 160, vtop[2], vout_y + 160)
+
+    # take VSS down beside the bias to the rail
+    trim_vss = port(trimin, "VSS", trim_at, pick=max)
+    gap_x = (bias_at[0] + bias_box[2] + core_at[0] + core_box[0]) // 2
+    d.rect("met1", gap_x - 300, trim_vss[3] - 600, trim_vss[0] + 400, trim_vss[3])
+    d.rect("met1", gap_x - 300, 0, gap_x + 300, trim_vss[3])
 
     # VOUT from the Cc plate down to the bottom edge
     plate = port(passing, "VOUT", pass_at, layer="met3", pick=max)
@@ -193,7 +246,8 @@ def build():
     for net, _, _, layer, box in pins:
         d.label(layer, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2, net)
     size = (right, top)
-    return d.cell, [(monitor, pg_at), (bias, bias_at), (core, core_at), (passing, pass_at)], pins, size
+    placed = [(monitor, pg_at), (bias, bias_at), (core, core_at), (passing, pass_at), (trimin, trim_at)]
+    return d.cell, placed, pins, size
 
 
 def obstructions(cell, placed, pins):
@@ -220,7 +274,7 @@ def main():
     args = parser.parse_args()
     cell, placed, pins, size = build()
     write_gds([cell] + [leaf for leaf, _ in placed], args.out)
-    write_lef("serldo", size, pins, obstructions(cell, placed, pins), args.lef)
+    write_lef("serldo", size, pins, obstructions(cell, placed, pins), args.lef, "layout/serldo.py")
     print(f"serldo: {size[0] / 1000:.1f} um by {size[1] / 1000:.1f} um, {size[0] * size[1] / 1e6:,.0f} um2")
 
 

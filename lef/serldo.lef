@@ -1,3 +1,5 @@
+# serldo LEF view, written by layout/serldo.py (make lef); edit the script, not this file
+
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -44,7 +46,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 143.430 114.140 143.830 141.650 ;
+        RECT 103.650 127.950 104.050 141.650 ;
     END
   END TRIM0
   PIN TRIM1
@@ -52,7 +54,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 147.430 114.140 147.830 141.650 ;
+        RECT 110.845 127.950 111.245 141.650 ;
     END
   END TRIM1
   PIN TRIM2
@@ -60,7 +62,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 151.430 114.140 151.830 141.650 ;
+        RECT 118.225 127.950 118.625 141.650 ;
     END
   END TRIM2
   PIN TRIM3
@@ -68,7 +70,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 155.430 114.140 155.830 141.650 ;
+        RECT 125.605 127.950 126.005 141.650 ;
     END
   END TRIM3
   PIN TRIM4
@@ -76,7 +78,7 @@ MACRO serldo
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 159.430 114.140 159.830 141.650 ;
+        RECT 132.865 127.950 133.265 141.650 ;
     END
   END TRIM4
   PIN PG
@@ -93,11 +95,13 @@ MACRO serldo
       RECT 34.225 1.790 58.435 127.970 ;
       RECT 61.740 1.790 236.330 112.340 ;
       RECT 240.690 72.255 280.080 104.885 ;
+      RECT 97.935 109.480 136.645 127.370 ;
     LAYER met1 ;
       RECT 0.180 1.790 30.920 53.250 ;
       RECT 34.225 1.790 58.435 127.970 ;
       RECT 61.740 1.790 236.330 112.340 ;
       RECT 240.690 72.255 280.080 104.885 ;
+      RECT 97.935 109.480 137.825 128.150 ;
       RECT 0.000 0.000 236.510 2.000 ;
       RECT 0.850 0.640 1.150 0.960 ;
       RECT 4.850 0.640 5.150 0.960 ;
@@ -158,11 +162,15 @@ MACRO serldo
       RECT 224.850 0.640 225.150 0.960 ;
       RECT 228.850 0.640 229.150 0.960 ;
       RECT 232.850 0.640 233.150 0.960 ;
+      RECT 137.375 119.860 137.675 120.180 ;
+      RECT 59.815 109.230 98.335 109.830 ;
+      RECT 59.815 0.000 60.415 109.830 ;
     LAYER met2 ;
       RECT 1.205 3.080 25.055 48.035 ;
       RECT 39.260 3.655 57.410 81.725 ;
       RECT 62.745 2.825 230.465 114.325 ;
       RECT 240.960 96.065 288.360 104.885 ;
+      RECT 98.960 110.945 135.620 124.155 ;
       RECT 0.850 0.640 1.150 0.960 ;
       RECT 0.850 0.615 1.150 0.985 ;
       RECT 4.850 0.640 5.150 0.960 ;
@@ -299,13 +307,22 @@ MACRO serldo
       RECT 183.180 130.365 183.480 130.735 ;
       RECT 195.280 111.975 195.580 130.735 ;
       RECT 195.280 130.365 195.580 130.735 ;
+      RECT 104.885 127.790 105.185 130.735 ;
+      RECT 104.885 130.365 105.185 130.735 ;
+      RECT 117.085 127.790 117.385 130.735 ;
+      RECT 117.085 130.365 117.385 130.735 ;
+      RECT 129.285 127.790 129.585 130.735 ;
+      RECT 129.285 130.365 129.585 130.735 ;
       RECT 138.325 84.805 138.625 136.735 ;
       RECT 138.325 136.365 138.625 136.735 ;
+      RECT 137.375 119.860 137.675 120.180 ;
+      RECT 137.375 119.860 138.625 120.180 ;
     LAYER met3 ;
       RECT 1.155 8.380 29.910 42.660 ;
       RECT 39.210 6.380 58.215 70.350 ;
       RECT 62.805 3.475 230.515 114.340 ;
       RECT 240.510 1.665 309.110 105.065 ;
+      RECT 98.910 113.680 135.670 119.680 ;
       RECT 0.800 0.600 1.200 1.000 ;
       RECT 4.800 0.600 5.200 1.000 ;
       RECT 8.800 0.600 9.200 1.000 ;
@@ -374,6 +391,9 @@ MACRO serldo
       RECT 172.330 130.350 172.730 130.750 ;
       RECT 183.130 130.350 183.530 130.750 ;
       RECT 195.230 130.350 195.630 130.750 ;
+      RECT 104.835 130.350 105.235 130.750 ;
+      RECT 117.035 130.350 117.435 130.750 ;
+      RECT 129.235 130.350 129.635 130.750 ;
       RECT 240.510 103.065 309.110 129.150 ;
       RECT 205.650 132.750 206.050 133.150 ;
       RECT 208.850 133.950 209.250 134.350 ;
@@ -399,11 +419,27 @@ MACRO serldo
       RECT 212.850 139.950 213.250 140.350 ;
       RECT 29.510 139.850 213.250 140.450 ;
       RECT 29.510 139.950 29.910 140.350 ;
+      RECT 101.250 109.580 101.650 109.980 ;
+      RECT 101.250 109.580 143.830 109.980 ;
+      RECT 143.430 109.580 143.830 109.980 ;
+      RECT 108.445 110.380 108.845 110.780 ;
+      RECT 108.445 110.380 147.830 110.780 ;
+      RECT 147.430 110.380 147.830 110.780 ;
+      RECT 115.825 111.180 116.225 111.580 ;
+      RECT 115.825 111.180 151.830 111.580 ;
+      RECT 151.430 111.180 151.830 111.580 ;
+      RECT 123.205 111.980 123.605 112.380 ;
+      RECT 123.205 111.980 155.830 112.380 ;
+      RECT 155.430 111.980 155.830 112.380 ;
+      RECT 130.465 112.780 130.865 113.180 ;
+      RECT 130.465 112.780 159.830 113.180 ;
+      RECT 159.430 112.780 159.830 113.180 ;
     LAYER met4 ;
       RECT 1.390 8.380 29.910 53.430 ;
       RECT 49.435 6.380 58.615 128.150 ;
       RECT 143.430 3.625 214.050 114.340 ;
       RECT 240.510 2.060 308.715 102.670 ;
+      RECT 101.250 109.480 133.265 128.150 ;
       RECT 205.650 77.960 206.050 133.150 ;
       RECT 205.650 132.750 206.050 133.150 ;
       RECT 208.850 78.760 209.250 134.350 ;
@@ -432,6 +468,16 @@ MACRO serldo
       RECT 212.850 139.950 213.250 140.350 ;
       RECT 29.510 139.950 29.910 140.350 ;
       RECT 29.510 53.230 29.910 140.350 ;
+      RECT 101.250 109.580 101.650 109.980 ;
+      RECT 143.430 109.580 143.830 109.980 ;
+      RECT 108.445 110.380 108.845 110.780 ;
+      RECT 147.430 110.380 147.830 110.780 ;
+      RECT 115.825 111.180 116.225 111.580 ;
+      RECT 151.430 111.180 151.830 111.580 ;
+      RECT 123.205 111.980 123.605 112.380 ;
+      RECT 155.430 111.980 155.830 112.380 ;
+      RECT 130.465 112.780 130.865 113.180 ;
+      RECT 159.430 112.780 159.830 113.180 ;
   END
 END serldo
 

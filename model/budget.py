@@ -49,6 +49,7 @@ class Sample:
     offset_v: float = math.nan
     lag_v: float = math.nan
     residual_v: float = 0.0
+    fine_span: tuple | None = None
 
 
 def run_ngspice(folder, name, deck):
@@ -82,8 +83,8 @@ def span_of(result):
     return (low - MARGIN_V, high + MARGIN_V)
 
 
-def run_sample(sample, header, netlist_path, root):
-    """Coarse ramp for the span, fine ramp for the offset, with the divider tap read in each."""
+def run_sample(sample, header, netlist_path, root, span=None):
+    """Coarse ramp for the span unless one is given, fine ramp for the offset, with the divider tap read in each."""
     folder = root / sample.name
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
@@ -93,11 +94,16 @@ def run_sample(sample, header, netlist_path, root):
         header = decks.conditions_header(header, trim.TRIM_TEMP_C, trim.TRIM_VDD_V)
     header_path.write_text(header)
 
-    tap, coarse = ramp(folder, "coarse", header_path, netlist_path, sample, COARSE_SPAN_V, COARSE)
-    tap_fine, fine = ramp(folder, "fine", header_path, netlist_path, sample, span_of(coarse), FINE)
-    taps = [tap, tap_fine]
+    taps = []
+    if span is None:
+        tap, coarse = ramp(folder, "coarse", header_path, netlist_path, sample, COARSE_SPAN_V, COARSE)
+        taps.append(tap)
+        span = span_of(coarse)
+    tap_fine, fine = ramp(folder, "fine", header_path, netlist_path, sample, span, FINE)
+    taps.append(tap_fine)
     sample.offset_v = fine.offset_v
     sample.lag_v = fine.lag_v
+    sample.fine_span = span_of(fine)
 
     # extrapolate to zero slope: the lag grows as sqrt(m), so V(0) = 2 V(m/4) - V(m)
     if sample.seed is None:
@@ -110,10 +116,19 @@ def run_sample(sample, header, netlist_path, root):
     if max(taps) - min(taps) > 1e-9:
         raise ModelError(f"{folder}: divider tap differs between runs: {taps}")
 
-    sample.tap_ratio = tap
+    sample.tap_ratio = taps[0]
     print(f"model: {sample.name}: offset {1e3 * sample.offset_v:+.4f} mV, lag {1e3 * fine.lag_v:.3f} mV, "
-          f"tap {tap:.6f}", flush=True)
+          f"tap {sample.tap_ratio:.6f}", flush=True)
     return sample
+
+
+def run_at_trim(sample, at_corner, header, netlist_path, root):
+    """A seed at the trim's conditions, its fine ramp over the span of the same seed's at the corner.
+
+    Between the two conditions a seed's crossings move by under 0.6 mV, inside span_of's margin, so the
+    coarse ramp is left out.
+    """
+    return run_sample(sample, header, netlist_path, root, span=at_corner.result().fine_span)
 
 
 def tap_at_code(code, header, netlist_path, root, vin):
@@ -165,7 +180,12 @@ def main():
         taps = [pool.submit(tap_at_code, code, header, netlist_path, root, vdd)
                 for code in (trim.LOWEST_CODE, trim.HIGHEST_CODE)]
         jobs = [pool.submit(run_sample, sample, header, netlist_path, root)
-                for sample in list(systematic.values()) + random + at_trim]
+                for sample in list(systematic.values()) + random]
+        at_corner = dict(zip([sample.seed for sample in random], jobs[len(systematic):]))
+
+        # submitted last, so that each seed's run at the corner has started before a worker waits on it
+        jobs += [pool.submit(run_at_trim, sample, at_corner[sample.seed], header, netlist_path, root)
+                 for sample in at_trim]
         for job in jobs + taps:
             job.result()
 

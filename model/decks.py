@@ -100,11 +100,13 @@ Vhold vout 0 PWL(0 0 {SUPPLY_RISE_S:g} {HOLD_V:g})
 Rload vout 0 {HOLD_V / settings.iload:.9g}
 
 * blocks in the order of serldo, IB read through Vib, TRIM0 to TRIM4 as given (all at VSS for the middle code)
+* into the level shifters
 Xbias vin 0 ib_bias ibpg serldo_bias
 Vib ib_bias ib 0
-Xcore vin 0 inp fb vout gate cc ib {pins} sense serldo_core
+Xcore vin 0 inp fb vout gate cc ib t0 t1 t2 t3 t4 sense serldo_core
 Xpass vin gate vout cc serldo_pass
 Xpg vin 0 inp sense ibpg pg serldo_pg
+Xtrim vin 0 vout {pins} t0 t1 t2 t3 t4 serldo_trimin
 Cpg pg 0 1p
 
 * differential drive, INP up and FB down

@@ -79,7 +79,8 @@ Rload vout 0 {{rload}}
 .control
 set num_threads=1
 save vout
-tran 0.1u 200u
+* a 1 us step, as in mc
+tran 1u 200u
 * printed about 1.2 V in uV, for six digits below the millivolt
 let vout_offset_uv = (vout[length(vout) - 1] - 1.2) * 1e6
 echo "vout_offset_uv = $&vout_offset_uv"
@@ -112,18 +113,6 @@ def run_all(runs, netlist_path, serldo_path):
             job.result()
 
 
-def code_sweep(vouts):
-    """Step, span and monotonicity from the output at every code, lowest code first."""
-    steps = np.diff(vouts)
-    return {
-        "step_mv": 1e3 * (vouts[-1] - vouts[0]) / (len(vouts) - 1),
-        "step_min_mv": 1e3 * float(steps.min()),
-        "step_max_mv": 1e3 * float(steps.max()),
-        "span_down_mv": 1e3 * (vouts[MIDDLE_CODE] - vouts[0]),
-        "span_up_mv": 1e3 * (vouts[-1] - vouts[MIDDLE_CODE]),
-    }
-
-
 def main():
     started = time.monotonic()
     environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("CORNER", "HEADER", "NETLIST", "DIR")}
@@ -136,13 +125,12 @@ def main():
     serldo_path = (Path(__file__).resolve().parents[1] / "cells" / "serldo.spice").resolve()
     root = Path(environment["DIR"])
 
-    # every code without mismatch at the corner, and each seed at 27 C and 1.8 V with the middle code
-    sweep = [Run(root / f"code_{code:02d}", header, code) for code in range(LOWEST_CODE, HIGHEST_CODE + 1)]
+    # each seed at 27 C and 1.8 V with the middle code
     measured = [Run(root / f"seed_{seed:02d}" / "trim",
                     decks.conditions_header(decks.mismatch_header(header, seed), TRIM_TEMP_C, TRIM_VDD_V),
                     MIDDLE_CODE) for seed in SEEDS]
-    print(f"trim: {corner}: {len(sweep)} codes and {len(measured)} seeds, {WORKERS} at once", flush=True)
-    run_all(sweep + measured, netlist_path, serldo_path)
+    print(f"trim: {corner}: {len(measured)} seeds, {WORKERS} at once", flush=True)
+    run_all(measured, netlist_path, serldo_path)
 
     # the code written, and each seed again at the corner's own temperature and supply
     used = [Run(root / f"seed_{seed:02d}" / "use", decks.mismatch_header(header, seed), trim_code(run.vout_v))
@@ -156,11 +144,9 @@ def main():
             print(f"trim: seed {seed:02d}: {1e3 * before.vout_v:.3f} mV, code {after.code}, "
                   f"{1e3 * after.vout_v:.3f} mV", flush=True)
 
-    figures = code_sweep(np.array([run.vout_v for run in sweep]))
     codes = [run.code for run in used]
     trimmed = np.array([run.vout_v for run in used])
-    figures.update({
-        "middle_mv": 1e3 * sweep[MIDDLE_CODE].vout_v,
+    figures = {
         "untrimmed_sigma_mv": 1e3 * crossing.spread([run.vout_v for run in measured]),
         "code_low": min(codes),
         "code_high": max(codes),
@@ -169,7 +155,7 @@ def main():
         "trimmed_sigma_mv": 1e3 * crossing.spread(trimmed),
         "worst_error_mv": 1e3 * float(np.abs(trimmed - TARGET_V).max()),
         "minutes": (time.monotonic() - started) / 60,
-    })
+    }
     figures["trimmed_3sigma_mv"] = 3 * figures["trimmed_sigma_mv"]
     print(f"trim: {corner}: procedure step {1e3 * STEP_V:g} mV, trimmed at {TRIM_TEMP_C:g} C and {TRIM_VDD_V:g} V")
     for name, value in figures.items():

@@ -4,6 +4,13 @@ import pytest
 
 from model import budget, crossing, runner
 
+HEADER = """* header
+.param MC_MM_SWITCH=0
+.option seed=1
+.temp -20
+.param vdd=1.6
+"""
+
 def echo_deck(*lines):
     body = "\n".join(f'echo "{line}"' for line in lines)
     return f"figures only\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
@@ -46,3 +53,44 @@ def test_run_with_ngspice_error_fails(tmp_path):
     deck = "unknown model\nM1 d g 0 0 nokit_nmos w=1u l=1u\nV1 d 0 1\nV2 g 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(runner.RunError):
         budget.run_ngspice(tmp_path, "broken", deck)
+
+
+def fake_ramps(monkeypatch, crossings):
+    """Replace the ramp runs by fixed crossings a ramp name, and record the spans asked for."""
+    asked = []
+
+    def ramp(folder, name, header_path, netlist_path, sample, span, slope):
+        asked.append((name, span))
+        return 0.5002, crossings[name]
+
+    monkeypatch.setattr(budget, "ramp", ramp)
+    return asked
+
+
+def test_mismatch_sample_ramps_coarse_then_fine(tmp_path, monkeypatch):
+    coarse = crossing.Crossing(rise_v=3e-3, fall_v=-1e-3, slope_v_per_s=100.0)
+    fine = crossing.Crossing(rise_v=2.2e-3, fall_v=-0.2e-3, slope_v_per_s=1.0)
+    asked = fake_ramps(monkeypatch, {"coarse": coarse, "fine": fine})
+    sample = budget.Sample("seed_01", 1.8, 100e-6, 1)
+    budget.run_sample(sample, HEADER, "cells.spice", tmp_path)
+    assert [name for name, _ in asked] == ["coarse", "fine"]
+    assert asked[1][1] == pytest.approx(budget.span_of(coarse))
+    assert sample.offset_v == pytest.approx(1e-3)
+    assert sample.tap_ratio == pytest.approx(0.5002)
+    assert sample.fine_span == pytest.approx(budget.span_of(fine))
+
+
+def test_sample_at_trim_takes_the_corner_fine_span(tmp_path, monkeypatch):
+    fine = crossing.Crossing(rise_v=1.5e-3, fall_v=-0.5e-3, slope_v_per_s=1.0)
+    asked = fake_ramps(monkeypatch, {"fine": fine})
+    at_corner = budget.Sample("seed_02", 1.6, 100e-6, 2, fine_span=(-4e-3, 5e-3))
+
+    class Done:
+        def result(self):
+            return at_corner
+
+    sample = budget.Sample("trim_seed_02", 1.8, 100e-6, 2, True)
+    budget.run_at_trim(sample, Done(), HEADER, "cells.spice", tmp_path)
+    assert asked == [("fine", (-4e-3, 5e-3))]
+    assert sample.offset_v == pytest.approx(0.5e-3)
+    assert sample.tap_ratio == pytest.approx(0.5002)

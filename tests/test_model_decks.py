@@ -14,7 +14,8 @@ SETTINGS = decks.RampSettings(vin=1.8, iload=100e-6, start_v=-0.01, peak_v=0.01,
 
 
 def schematic_netlist():
-    names = ("serldo_bias", "serldo_ea", "serldo_div", "serldo_clamp", "serldo_core", "serldo_pass", "serldo_pg")
+    names = ("serldo_bias", "serldo_ea", "serldo_div", "serldo_clamp", "serldo_core", "serldo_pass", "serldo_pg",
+             "serldo_trimin")
     return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
 
 

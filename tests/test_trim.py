@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from model import decks, trim
@@ -79,12 +78,3 @@ def test_header_without_temperature_fails():
     stripped = "\n".join(line for line in header.splitlines() if not line.startswith(".temp"))
     with pytest.raises(decks.DeckError, match="temperature"):
         decks.conditions_header(stripped, 27, 1.8)
-
-
-def test_sweep_figures():
-    vouts = 1.2 + 1e-3 * (np.arange(32) - 16) + 1e-5 * (np.arange(32) - 16) ** 2
-    figures = trim.code_sweep(vouts)
-    assert figures["span_down_mv"] == pytest.approx(16 - 0.01 * 256)
-    assert figures["span_up_mv"] == pytest.approx(15 + 0.01 * 225)
-    assert figures["step_min_mv"] == pytest.approx(1 + 0.01 * (2 * -16 + 1))
-    assert figures["step_max_mv"] == pytest.approx(1 + 0.01 * (2 * 14 + 1))

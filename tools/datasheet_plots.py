@@ -32,6 +32,7 @@ COMMANDS = {
     "mc": "signoff sim signoff/serldo.toml mc --corner tt",
     "model": "signoff sim signoff/serldo.toml model --corner tt",
     "trim": "signoff sim signoff/serldo.toml trim --corner tt,ss_cold,ff_hot",
+    "trimcode": "signoff sim signoff/serldo.toml trimcode --corner tt,ss_cold,ff_hot",
     "pg": "signoff sim signoff/serldo.toml pg --corner tt,ss_cold,ff_hot --at iload=5e-4 --at tramp=1e-5,1e-3",
     "brownout": "signoff sim signoff/serldo.toml brownout --corner tt,ss_cold,ff_hot --at iload=1e-6,5e-4 --at vdip=1.0",
 }
@@ -373,14 +374,24 @@ def read_samples(path):
     return table["untrimmed_mv"], table["trimmed_mv"]
 
 
+def read_codes(path):
+    """VOUT at each code, from the trimcode bench's lines 'trimcode: code N: V V', in code order."""
+    if not path.is_file():
+        raise MissingData(f"{path} is missing; make it with: {COMMANDS['trimcode']}")
+    found = re.findall(rf"(?m)^trimcode: code (\d+): ({NUMBER}) V\s*$", path.read_text(errors="replace"))
+    codes = [int(code) for code, _ in found]
+    if codes != list(range(CODES)):
+        raise MissingData(f"{path} gives codes {codes}, where 0 to {CODES - 1} in order are needed")
+    return np.array([float(value) for _, value in found])
+
+
 def plot_trim(runs, out):
     figure, (codes_axis, spread_axis) = plt.subplots(2, 1, figsize=(6.4, 6.0), dpi=DPI)
 
     # output against code, without mismatch
     for corner in CORNERS:
-        folder = run_folder(runs, "trim", corner)
-        offsets = [read_figure(folder / f"code_{code:02d}" / "run.log", "vout_offset_uv") for code in range(CODES)]
-        codes_axis.plot(range(CODES), np.array(offsets) / 1e3, marker=".", color=COLORS[corner], lw=1, label=corner)
+        vouts = read_codes(run_folder(runs, "trimcode", corner) / "run.log")
+        codes_axis.plot(range(CODES), (vouts - 1.2) * 1e3, marker=".", color=COLORS[corner], lw=1, label=corner)
     codes_axis.axvline(16, color="gray", lw=0.8, ls="--")
     codes_axis.set_xlabel("Code (16 with every TRIM pin low)")
     codes_axis.set_ylabel("VOUT - 1.20 V (mV)")

@@ -1,6 +1,6 @@
 # serldo datasheet
 
-serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It regulates 1.20 V from a 1.6 V to 1.95 V supply for loads of 1 uA to 500 uA, with the domain's own 1 nF as its only output capacitance, and draws 3.9 uA of its own at the typical corner. A folded-cascode amplifier with an lvt input pair drives a pfet_01v8 pass device, and the Miller capacitor returns through the amplifier's output cascode, so the start-up is soft and needs no output capacitor beyond the load's. Five TRIM pins move the divider's tap in 32 steps of about 1.06 mV, and a power-good output (PG) tells the domain when VOUT is valid. Every figure outside the section on the trim is for the untrimmed part, with every TRIM pin low.
+serldo is a capless low-dropout regulator for the always-on retention domain of a microcontroller on SKY130. It regulates 1.20 V from a 1.6 V to 1.95 V supply for loads of 1 uA to 500 uA, with the domain's own 1 nF as its only output capacitance, and draws 3.9 uA of its own at the typical corner. A folded-cascode amplifier with an lvt input pair drives a pfet_01v8 pass device, and the Miller capacitor returns through the amplifier's output cascode, so the start-up is soft and needs no output capacitor beyond the load's. Five TRIM pins move the divider's tap in 32 steps of about 1.06 mV, from a register in the domain itself or at VIN levels, and a power-good output (PG) tells the domain when VOUT is valid. Every figure outside the section on the trim is for the untrimmed part, with every TRIM pin low.
 
 ## Pins
 
@@ -10,7 +10,7 @@ serldo is a capless low-dropout regulator for the always-on retention domain of 
 | VSS | ground | substrate and return |
 | VREF | input | 0.6 V reference, from a source of up to 50 kOhm (the impedance of every testbench). The pin draws no DC current. |
 | VOUT | output | 1.20 V to the retention domain, which must hold its 1 nF on this node |
-| TRIM0 to TRIM4 | input | Trim code, static CMOS inputs at VIN levels with no pull-up or pull-down. Tie each pin to VIN or VSS. All low is the untrimmed part. |
+| TRIM0 to TRIM4 | input | Trim code, static CMOS inputs with no pull-up or pull-down, driven from the retention domain's 1.2 V logic or at VIN levels. All low is the untrimmed part. |
 | PG | output | Power-good, push-pull at VIN levels, high while VOUT is valid. Every testbench loads it with 1 pF. |
 
 ## Operating conditions
@@ -29,7 +29,7 @@ Every figure names its source and the run that made it. All runs were made on 20
 
 | Source | Meaning |
 |---|---|
-| extracted leaves | serldo_bias, serldo_core, serldo_pass and serldo_pg, each simulated from its own drawn layout, extracted by Magic with capacitance only |
+| extracted leaves | serldo_bias, serldo_core, serldo_pass, serldo_pg and serldo_trimin, each simulated from its own drawn layout, extracted by Magic with capacitance only |
 | extracted macro | the whole macro `serldo`, extracted flat by Magic with capacitance only, wiring between the leaves included |
 | model | the error-budget model (`python3 -m model.budget`), from open-loop ramps of the same extracted leaves |
 | trim bench | the trim procedure (`python3 -m model.trim`) on the 40 seeds of `mc`, closed loop on the same extracted leaves |
@@ -37,13 +37,13 @@ Every figure names its source and the run that made it. All runs were made on 20
 | Run | Command |
 |---|---|
 | R1 | `signoff run signoff/serldo.toml` (SIGNOFF PASS) |
-| R2 | `signoff run signoff/core.toml`, `signoff run signoff/bias.toml`, `signoff run signoff/pass.toml` and `signoff run signoff/pg.toml` (each SIGNOFF PASS) |
+| R2 | `signoff run signoff/core.toml`, `signoff run signoff/bias.toml`, `signoff run signoff/pass.toml`, `signoff run signoff/pg.toml` and `signoff run signoff/trimin.toml` (each SIGNOFF PASS) |
 | R3 | `make datasheet`, which runs `signoff sim` of `loop`, `psrr` and `noise` at the corners named in the Makefile |
 | R4 | `signoff sim signoff/serldo.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at tramp=1e-5 --at tmax=1e-8`, and `signoff sim signoff/serldo.toml clamp --schematic --corner tt,ss_cold,ff_hot --at slew=0.1,0.2,0.3,0.5` (both in `make review`) |
 | R5 | `signoff run signoff/macro.toml` (SIGNOFF PASS) |
-| R6 | `make crossings`: `signoff sim tests/cases/serldo_crossings.toml BENCH` at its six crossings, among them `pg` at 1 uA and 500 uA on the 10 us and 1 ms ramps and `brownout` in dips to 1.0 V and 1.3 V |
+| R6 | `make crossings`: `signoff sim tests/cases/serldo_crossings.toml BENCH` at its six crossings, among them `pg` at 1 uA and 500 uA on the 10 us and 1 ms ramps, `brownout` in dips to 1.0 V and 1.3 V and `trimpin` at codes 0, 15 and 31 |
 
-R1 to R4 and R6 list the four leaves as leaf cells with their layouts, so every bench simulates each leaf from its own extraction, without the macro's wiring between the leaves. R5 simulates the macro's flat extraction. signoff labels every row of R1 "met on the schematic", because that configuration is of kind models. The cells file of each run (`build/signoff/serldo/spec/BENCH/RUN/cells.spice`) shows that each leaf is Magic's extraction.
+R1 to R4 and R6 list the leaves as leaf cells with their layouts (R3, R4 and R6 were run before the level shifters joined, on the other four leaves, except the trim plot's runs in R3 and `trimpin` in R6), so every bench simulates each leaf from its own extraction, without the macro's wiring between the leaves. R5 simulates the macro's flat extraction. signoff labels every row of R1 "met on the schematic", because that configuration is of kind models. The cells file of each run (`build/signoff/serldo/spec/BENCH/RUN/cells.spice`) shows that each leaf is Magic's extraction.
 
 ## Electrical characteristics
 
@@ -52,10 +52,11 @@ Min and Max are over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resist
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Output voltage | no mismatch, 1 uA to 500 uA, VIN 1.6 V to 1.95 V | 1.1994 | 1.1999 | 1.2003 | V | extracted leaves | R1 |
-| Output voltage | no mismatch, 100 uA, the whole macro | 1.19961 | 1.19995 | 1.19995 | V | extracted macro | R5 |
+| Output voltage | no mismatch, 5 uA, the whole macro | 1.19992 | 1.20002 | 1.20002 | V | extracted macro | R5 |
 | Output sigma | mismatch, 40 seeds, 100 uA | 4.27 | 4.33 | 4.40 | mV | extracted leaves | R1 |
 | Output sigma | model, 40 seeds, 100 uA | 4.22 | 4.28 | 4.35 | mV | model | R1 |
 | Ground current | 1 uA load, load excluded, power-good and overshoot clamp included | | 3.99 | | uA | extracted leaves | R1 |
+| Ground current | 1 uA load, every TRIM pin at 1.2 V or at VIN (code 15) | 3.34 | 3.99 | 4.92 | uA | extracted leaves | R1 |
 | Start-up time to within 2% | 0 to 1.6 V in 10 us, 500 uA | 45.6 | 58.5 | 78.1 | us | extracted leaves | R1 |
 | Start-up peak | 0 to 1.6 V in 10 us, 500 uA | 1.1994 | 1.1999 | 1.1999 | V | extracted leaves | R1 |
 | Start-up peak | 0 to 1.6 V in 1 ms, 500 uA | 1.214 | 1.229 | 1.235 | V | extracted leaves | R1 |
@@ -66,6 +67,7 @@ Min and Max are over the corners tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, resist
 | DC loop gain | 1 uA and 500 uA, tt and ff_hot | 55.0 | 86.2 | 88.2 | dB | extracted leaves | R3 |
 | Amplifier DC gain, FB to GATE | pass cell's schematic as load | 63.9 | 75.5 | 75.5 | dB | extracted leaves (serldo_core alone) | R2 |
 | Load-step undershoot | 5 uA to 50 uA, 1 us edges | 34.4 | 38.2 | 41.9 | mV | extracted leaves | R1 |
+| Load-step undershoot | 5 uA to 50 uA, 1 us edges, the whole macro | 34.7 | 38.6 | 42.2 | mV | extracted macro | R5 |
 | Line-step peak | VIN 1.6 V to 1.95 V in 1 us | 1.209 | 1.225 | 1.227 | V | extracted leaves | R1 |
 | Peak after a supply dip | VIN to 1.0 V or 1.3 V for 50 us, back in 1 us, 1 uA and 500 uA | 1.1995 | 1.2578 | 1.2679 | V | extracted leaves | R1 |
 | Supply rejection | 10 kHz, 500 uA | 34.1 | 35.0 | 35.0 | dB | extracted leaves | R1 |
@@ -79,14 +81,14 @@ The budget is the model's, at each corner (R1). The output follows VOUT = (VREF 
 
 | Term (mV at VOUT) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Divider ratio, beta against 0.5 | +0.062 | -0.012 | +0.043 |
+| Divider ratio, beta against 0.5 | +0.048 | +0.065 | +0.038 |
 | Amplifier offset at 1 uA | -0.045 | -0.032 | -0.201 |
 | Finite loop gain, 1 uA to 100 uA | -0.055 | -0.048 | -0.417 |
 | Load, 100 uA to 500 uA | -0.024 | -0.029 | -0.096 |
 | Line, 1.6 V to 1.95 V at 100 uA | -0.002 | -0.001 | -0.035 |
-| Systematic total, sum of magnitudes | 0.189 | 0.122 | 0.792 |
+| Systematic total, sum of magnitudes | 0.174 | 0.174 | 0.787 |
 | Amplifier offset, random (sigma of Vos times 1/beta) | 4.179 | 4.250 | 4.118 |
-| Divider mismatch, random | 0.934 | 0.920 | 0.918 |
+| Divider mismatch, random | 0.937 | 0.906 | 0.915 |
 | Output sigma, root-sum-square | 4.282 | 4.349 | 4.219 |
 | Output sigma of `mc` (40 seeds) | 4.331 | 4.398 | 4.269 |
 | Agreement of model and `mc` | 1.1% | 1.1% | 1.2% |
@@ -115,12 +117,30 @@ With every TRIM pin low the code is 16, the middle node, and the part is the unt
 | Parameter (no mismatch, 100 uA) | tt | ss_cold | ff_hot | Unit | Source | Run |
 |---|---|---|---|---|---|---|
 | Mean step, code 0 to 31 | 1.063 | 1.065 | 1.061 | mV | extracted leaves | R1 |
-| Smallest step, code 0 to 1 | 1.035 | 1.037 | 1.033 | mV | extracted leaves | R1 |
-| Largest step, code 30 to 31 | 1.092 | 1.094 | 1.089 | mV | extracted leaves | R1 |
+| Smallest step, code 0 to 1 | 1.034 | 1.036 | 1.032 | mV | extracted leaves | R1 |
+| Largest step, code 30 to 31 | 1.092 | 1.095 | 1.089 | mV | extracted leaves | R1 |
 | Range down, code 16 to 0 | -16.78 | -16.82 | -16.75 | mV | extracted leaves | R1 |
 | Range up, code 16 to 31 | +16.17 | +16.21 | +16.14 | mV | extracted leaves | R1 |
 
-A step moves the tap by a fixed resistance, so it grows as VOUT squared, and the steps rise by 5.5% from code 0 to code 31. The output rises at every code at every corner.
+A step moves the tap by a fixed resistance, so it grows as VOUT squared, and the steps rise by 5.5% from code 0 to code 31. The output rises at every code at every corner. These figures come from `trimcode`, which counts the pins through the 32 codes at 1.2 V in one transient and holds each code for 80 us.
+
+### TRIM pins
+
+Each pin drives a level shifter to VIN, a cross-coupled PMOS pair pulled down by the pin and by the pin's inverse from an inverter on VOUT. Whichever side is low holds its PMOS off, so a pin draws no static current at 0 V, at 1.2 V or at VIN, and a register in the retention domain can drive the pins directly. While VIN rises with VOUT still absent, a keeper holds every shifter in its pin-low state, so the middle code is selected through the start-up.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Input high | VIN 1.6 V to 1.95 V | 1.0 | | VIN | V | extracted leaves (serldo_trimin alone) | R2 |
+| Input low | VIN 1.6 V to 1.95 V | 0 | | 0.3 | V | extracted leaves (serldo_trimin alone) | R2 |
+| Rising trip point | pins swept at 10 mV/us, no mismatch, VIN 1.6 V to 1.95 V | 0.704 | 0.727 | 0.792 | V | extracted leaves (serldo_trimin alone) | R2 |
+| Falling trip point | as above | 0.359 | 0.417 | 0.446 | V | extracted leaves (serldo_trimin alone) | R2 |
+| Rising trip point, mean plus 3 sigma | 40 seeds, ss_cold at 1.6 V and 1.95 V | | | 0.810 | V | extracted leaves (serldo_trimin alone) | R2 |
+| Falling trip point, mean less 3 sigma | as above | 0.341 | | | V | extracted leaves (serldo_trimin alone) | R2 |
+| Supply current a pin | pin at 0 V, 1.2 V or VIN, from VIN, VOUT and the pin | 0.007 | 0.008 | 0.019 | nA | extracted leaves (serldo_trimin alone) | R2 |
+| Ground current a high pin in the regulator | 1 uA, codes 0, 15 and 31, pins at 1.2 V against VIN | | | 0.001 | nA | extracted leaves | R1 |
+| VOUT with the pins at 1.2 V less at VIN | 1 uA, codes 0, 15 and 31 | | | 0.000001 | mV | extracted leaves | R1 |
+
+The typical column is tt at 1.8 V, and the ss_cold rows at 1.95 V come from a corner of the shifters' own configuration. A pin held between 0.3 V and 1.0 V is not a valid level, and a pin at 0.3 V draws up to 5.4 nA from VIN at ff_hot through its pull-down (`trimin_cell` on the schematic). Across the six crossings of R6 the current a high pin stayed at 0.001 nA or less and the output moved by 0.000002 mV or less between the two pin levels.
 
 ### Procedure
 
@@ -137,24 +157,24 @@ The `trim` bench runs this procedure on each of the 40 seeds of `mc` at every co
 | Codes set | 10 to 25 | 9 to 25 | 10 to 25 | | trim bench | R1 |
 | Seeds at an end of the range | 0 | 0 | 0 | | trim bench | R1 |
 | Trimmed sigma | 0.308 | 0.341 | 0.338 | mV | trim bench | R1 |
-| Trimmed sigma, predicted | 0.309 | 0.351 | 0.340 | mV | model | R1 |
+| Trimmed sigma, predicted | 0.307 | 0.345 | 0.347 | mV | model | R1 |
 | Trimmed mean | 1200.00 | 1199.93 | 1199.70 | mV | trim bench | R1 |
 | Largest trimmed error from 1.20 V | 0.54 | 0.65 | 1.09 | mV | trim bench | R1 |
 
-The trimmed 3 sigma is 1.02 mV at most, against 3 mV. At ff_hot the largest error includes the 0.30 mV by which the mean moves between the trim's 27 C and 1.8 V and the corner's 85 C and 1.95 V, a shift that no single trim can take out. Each trim bench run took 8 to 12 minutes with four ngspice processes (R1, with the other benches running beside it).
+The trimmed 3 sigma is 1.02 mV at most, against 3 mV, and the largest error of any seed, 1.09 mV at ff_hot, is held to 3 mV by a row of its own, because a common shift (a current into GATE, for example) moves every seed alike and leaves the sigma unchanged. At ff_hot the largest error includes the 0.30 mV by which the mean moves between the trim's 27 C and 1.8 V and the corner's 85 C and 1.95 V, a shift that no single trim can take out. Each trim bench run took 3.4 to 6.0 minutes with four ngspice processes (R1, with the other benches running beside it).
 
 The model predicts the trimmed sigma from four terms, in root-sum-square. Rounding leaves a uniform error over one step. The trim's own units add their mismatch over the steps that a seed moves, from the kit's mismatch coefficients of res_high_po. The procedure's 1.06 mV differs from the true mean step, which the model reads from the divider's tap at codes 0 and 31. Each seed's output drifts between 27 C and 1.8 V and the corner's own conditions, which the model finds by ramping the 40 seeds again at 27 C and 1.8 V. At tt the two conditions are the same and the drift is zero.
 
 | Term (sigma at VOUT, mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rounding, step / sqrt(12) | 0.308 | 0.309 | 0.307 |
+| Rounding, step / sqrt(12) | 0.307 | 0.308 | 0.306 |
 | Trim units' mismatch | 0.012 | 0.012 | 0.012 |
-| Procedure's step against the mean step | 0.023 | 0.045 | 0.007 |
-| Drift between trim and use | 0 | 0.160 | 0.146 |
-| Trimmed sigma, model | 0.309 | 0.351 | 0.340 |
+| Procedure's step against the mean step | 0.012 | 0.032 | 0.007 |
+| Drift between trim and use | 0 | 0.152 | 0.162 |
+| Trimmed sigma, model | 0.307 | 0.345 | 0.347 |
 | Trimmed sigma, trim bench | 0.308 | 0.341 | 0.338 |
 
-The model is 0.4% to 3% above the bench in this run, and was 7% to 22% above it with the draws of the earlier run, before the overshoot clamp joined the core. Most of the prediction is the rounding term, which assumes residuals spread evenly over a step, and the sample sigma of 40 such residuals scatters by about 7%.
+The model is 0% to 3% above the bench in this run. It was 22% above it at ss_cold with the draws before the overshoot clamp joined the core, because those 40 seeds had their rounding residuals and drifts anticorrelated (-0.32), a draw that independent terms give about once in 70. The model's drift term is also 25% to 30% above the bench's, so the prediction errs high (`doc/failures/model-trimmed-sigma-high.md`). The divider's tap is read with FB undriven and the amplifier near balance, and the input pair's gate current through the divider moves that read by a few parts in 10^5 from one build of the deck to the next, so the divider terms and the mean step moved by up to 0.08 mV and 0.003 mV when the level shifters joined the decks.
 
 ## Power-good
 
@@ -215,7 +235,7 @@ In a dip to 1.0 V the output falls with VIN, to 0.45 V at ss_cold and 500 uA, wh
 
 ## Layout
 
-serldo is delivered as a drawn macro of 309.1 um by 141.7 um (43,785 um2) with its LEF view (`lef/serldo.lef`, CLASS BLOCK). It uses li1 to met4, and its wells are tied inside. Every routing layer over the macro is blocked in the LEF except at the pins.
+serldo is delivered as a drawn macro of 309.1 um by 141.7 um (43,785 um2) with its LEF view (`lef/serldo.lef`, CLASS BLOCK), which `layout/serldo.py` writes, as its first line says. It uses li1 to met4, and its wells are tied inside. Every routing layer over the macro is blocked in the LEF except at the pins.
 
 | Pin | Layer | Edge | LEF use and direction |
 |---|---|---|---|
@@ -223,7 +243,7 @@ serldo is delivered as a drawn macro of 309.1 um by 141.7 um (43,785 um2) with i
 | VSS | met3, 1.6 um wide | bottom, under the monitor, the bias and the core | GROUND, INOUT |
 | VREF | met4, 0.4 um wide | top, above the core | ANALOG, INPUT |
 | VOUT | met3, 64.6 um wide | bottom, under the pass cell | POWER, INOUT |
-| TRIM0 to TRIM4 | met4, 0.4 um wide at a 4 um pitch | top, above the core's trim block | SIGNAL, INPUT |
+| TRIM0 to TRIM4 | met4, 0.4 um wide at a pitch of 7.2 um to 7.4 um, from x = 103.7 um to 133.3 um | top, above the level shifters | SIGNAL, INPUT |
 | PG | met4, 0.4 um wide | top, above the monitor at the left | SIGNAL, OUTPUT |
 
 The divider senses VOUT at the pass device's drain by its own wire, so a drop along the domain's supply wiring beyond the VOUT pin is not regulated out. Bring the domain's VOUT wiring to the pin on a wide strap.
