@@ -447,7 +447,7 @@ The landings that drew the pass device and the bias, assembled the macro with it
    * - The trim's bit-order fault was aimed at the 40-seed trim bench, which a fault reruns at every corner, and CI grew to 1060 s.
      - minor
      - Step, monotonicity and span move to ``trimcode``, one transient a corner without mismatch, and the fault fails ``trim_monotonic`` there. The ``trim`` bench keeps the trimmed-sigma rows.
-     - ``fault_trim_bit_order`` caught by trim_monotonic at -17.22 mV (-17.19 mV to -17.22 mV over the corners) in 129 s, where the trim bench had taken 490 s. The CI log prints each configuration's time and the whole.
+     - ``fault_trim_bit_order`` caught by trim_monotonic at -17.22 mV (-17.19 mV to -17.22 mV over the corners) in 129 s, where the trim bench had taken 490 s. The CI log prints each configuration's time and the whole: 1541 s on a clean clone of the commit that added the level shifters (serldo 1328 s, core 129 s), against 1877 s before. The aim of 15 minutes is not reached and stays in ``signoff/pending`` (``doc/attempts/ci-time.md``).
    * - The macro's wiring (GATE 52 fF, CC 162 fF, IB 97 fF) was simulated only at DC: ``macro_vout`` was an operating point, and every transient ran on the leaves' own extractions.
      - minor
      - The macro's row is the 5 uA to 50 uA load step on its flat extraction at every corner, printed only when VOUT before the step is within 25 mV of 1.20 V, so that a dead macro prints nothing and fails. Own limit 50 mV.

@@ -38,16 +38,17 @@ def port(cell, net, origin, layer=None, pick=min):
     return shifted(tuple(box), *origin)
 
 
+def boxes_of(cell, origin, layer):
+    """The bounding boxes of the cell's shapes on `layer`, in the macro's coordinates."""
+    for polygon in cell.get_polygons():
+        if (polygon.layer, polygon.datatype) == LAYER[layer]:
+            (a, b), (c, e) = polygon.bounding_box()
+            yield shifted((round(a * 1000), round(b * 1000), round(c * 1000), round(e * 1000)), *origin)
+
+
 def clear_spots(cell, origin, layer, x0, x1, y0, y1, count, keep=500):
     """Up to `count` x positions in [x0, x1] where a riser of `layer` from y0 to y1 meets none of the cell's shapes."""
-    blocked = []
-    for polygon in cell.get_polygons():
-        if (polygon.layer, polygon.datatype) != LAYER[layer]:
-            continue
-        (a, b), (c, e) = polygon.bounding_box()
-        box = shifted((round(a * 1000), round(b * 1000), round(c * 1000), round(e * 1000)), *origin)
-        if box[1] < y1 and box[3] > y0:
-            blocked.append((box[0] - keep, box[2] + keep))
+    blocked = [(box[0] - keep, box[2] + keep) for box in boxes_of(cell, origin, layer) if box[1] < y1 and box[3] > y0]
     free = [x for x in range(x0, x1, 100) if not any(lo < x < hi for lo, hi in blocked)]
     assert len(free) >= count, f"no room for {count} {layer} risers in {cell.name}"
     step = len(free) // count
@@ -56,15 +57,7 @@ def clear_spots(cell, origin, layer, x0, x1, y0, y1, count, keep=500):
 
 def highest(cell, origin, layer, x0, x1):
     """Top edge of the cell's shapes of `layer` that overlap [x0, x1], in the macro's coordinates."""
-    tops = []
-    for polygon in cell.get_polygons():
-        if (polygon.layer, polygon.datatype) != LAYER[layer]:
-            continue
-        (a, b), (c, e) = polygon.bounding_box()
-        box = shifted((round(a * 1000), round(b * 1000), round(c * 1000), round(e * 1000)), *origin)
-        if box[0] < x1 and box[2] > x0:
-            tops.append(box[3])
-    return max(tops, default=None)
+    return max((box[3] for box in boxes_of(cell, origin, layer) if box[0] < x1 and box[2] > x0), default=None)
 
 
 def build():
