@@ -27,7 +27,7 @@ Ct4 t4 0 60f
 
 .control
 set num_threads=1
-save t0 t4 pin i(vin) i(vout) i(vpin) i(vgnd)
+save t0 pin i(vin) i(vout) i(vpin)
 let t_stop = tramp + 770u
 tran 0.05u $&t_stop 0 0.2u
 

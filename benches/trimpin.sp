@@ -3,7 +3,6 @@ serldo TRIM pins at the domain's 1.2 V logic and at VIN: ground current and outp
 .param iload=1e-6
 .param rload={1.2/iload}
 .param code=15
-.param vhigh=1.2
 .csparam vdd={vdd}
 .csparam code={code}
 
@@ -45,40 +44,20 @@ let b4 = 1 - (floor(code / 16) - 2 * floor(code / 32))
 let high_pins = b0 + b1 + b2 + b3 + b4
 echo "trimpin: code $&code, $&high_pins pins high"
 
-* every pin low (code 16)
-tran 0.1u 300u
-let ipins = -(i(vtrim0) + i(vtrim1) + i(vtrim2) + i(vtrim3) + i(vtrim4))
-meas tran ignd avg i(vgnd) from=250u to=300u
-meas tran pins avg ipins from=250u to=300u
-let vout_end = vout[length(vout) - 1]
-
-* the code's pins at 1.2 V
-setplot const
-let level = 1.2
-alter vtrim0 dc = $&b0 * $&level
-alter vtrim1 dc = $&b1 * $&level
-alter vtrim2 dc = $&b2 * $&level
-alter vtrim3 dc = $&b3 * $&level
-alter vtrim4 dc = $&b4 * $&level
-tran 0.1u 300u
-let ipins = -(i(vtrim0) + i(vtrim1) + i(vtrim2) + i(vtrim3) + i(vtrim4))
-meas tran ignd avg i(vgnd) from=250u to=300u
-meas tran pins avg ipins from=250u to=300u
-let vout_end = vout[length(vout) - 1]
-
-* the code's pins at VIN
-setplot const
-let level = vdd
-alter vtrim0 dc = $&b0 * $&level
-alter vtrim1 dc = $&b1 * $&level
-alter vtrim2 dc = $&b2 * $&level
-alter vtrim3 dc = $&b3 * $&level
-alter vtrim4 dc = $&b4 * $&level
-tran 0.1u 300u
-let ipins = -(i(vtrim0) + i(vtrim1) + i(vtrim2) + i(vtrim3) + i(vtrim4))
-meas tran ignd avg i(vgnd) from=250u to=300u
-meas tran pins avg ipins from=250u to=300u
-let vout_end = vout[length(vout) - 1]
+* three runs: every pin low (code 16), then the code's pins at 1.2 V and at VIN
+foreach level 0 1.2 $&vdd
+  setplot const
+  alter vtrim0 dc = $&b0 * $level
+  alter vtrim1 dc = $&b1 * $level
+  alter vtrim2 dc = $&b2 * $level
+  alter vtrim3 dc = $&b3 * $level
+  alter vtrim4 dc = $&b4 * $level
+  tran 0.1u 300u
+  let ipins = -(i(vtrim0) + i(vtrim1) + i(vtrim2) + i(vtrim3) + i(vtrim4))
+  meas tran ignd avg i(vgnd) from=250u to=300u
+  meas tran pins avg ipins from=250u to=300u
+  let vout_end = vout[length(vout) - 1]
+end
 
 * ground currents and outputs of the three runs
 setplot const
