@@ -464,6 +464,10 @@ The landings that drew the pass device and the bias, assembled the macro with it
      - major
      - The worst trimmed error over the 40 seeds becomes a row of at most 3 mV at every corner. The bound of 0.15 nA into GATE for the limiter's pull-up comes with the current limit. The overshoot clamp puts 0.59 pA to 1.67 pA into GATE at rest.
      - ``trim_worst_error`` in ``signoff run signoff/serldo.toml``: 0.54 mV, 0.65 mV and 1.09 mV at tt, ss_cold and ff_hot.
+   * - After VIN falls to 0 V in 1 us, charge on ``armed`` can raise PG before VOUT is valid, which the datasheet ruled out.
+     - major
+     - PG's start-up figures say from a discharged start, with a warning.
+     - No run; documents only.
 
 The TRIM pins' level shifters
 -----------------------------

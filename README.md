@@ -63,7 +63,7 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | pg_valid (own row) | at least 0.9 | 0.991 | ff_hot, PG at VOUT 1.2 V less PG at 1.0 V over VIN | extracted leaves |
 | pg_rise (own row) | 1.04 V to 1.10 V | 1.0702 V to 1.0751 V | ff_hot, ss_cold | extracted leaves |
 | pg_threshold_mc (own row) | mean less and plus 3 sigma within 1.04 V to 1.10 V | 1.0593 V to 1.0869 V | ff_hot, ss_cold, 40 seeds a corner | extracted leaves |
-| pg_glitch (own row) | at most 0.2 of VIN | 0.00008 | ss_cold, from VIN 0.9 V until VOUT reaches 1.04 V | extracted leaves |
+| pg_glitch (own row) | at most 0.2 of VIN | 0.00008 | ss_cold, from a discharged start, from VIN 0.9 V until VOUT reaches 1.04 V | extracted leaves |
 | pg_rise_delay (own row) | at most 20 us | 4.64 us | ss_cold, 1 uA, 10 us ramp | extracted leaves |
 | pg_fall (own row) | at most 5 us | 3.95 us | ss_cold, VOUT 1.2 V to 50 mV below the falling threshold in 1 us | extracted leaves |
 | pg_dip_fall (own row) | at most 5 us | 3.92 us | ss_cold, 1 uA, VIN dip to 1.0 V | extracted leaves |
@@ -118,7 +118,7 @@ Each block is one hand-written ngspice subcircuit under `cells/`, with the reaso
 | `serldo_clamp` | VIN VSS VOUT GATE IB | Overshoot clamp: a 0.30 pF MIM from VOUT into an nfet_01v8 diode that a pfet_01v8_lvt source holds just conducting, its copy against a trip current five times the rest current, and a pfet_01v8 pull-up of GATE to VIN that turns on when VOUT rises faster than about 0.2 V/us. Its own lvt bias of about 20 nA from IB. 60 nA at tt at rest, about 1 pA into GATE. |
 | `serldo_core` | VIN VSS INP FB VTOP OUT CC IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE | Amplifier, divider and overshoot clamp, with INN on FB and the clamp between VTOP and OUT. Drawn. |
 | `serldo_trimin` | VIN VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 T0 T1 T2 T3 T4 | Five level shifters (`serldo_trimbit`), one a pin: a cross-coupled pfet_01v8 pair on VIN (0.42/4), pulled down by the pin and by its inverse from an inverter on VOUT, with an NMOS keeper that sets the pin-low state while VOUT is absent. A pin reads high from 1.0 V to VIN and low from 0 V to 0.3 V, and no DC path is left in either state. Drawn. |
-| `serldo_pg` | VIN VSS REF SENSE IB PG | Power-good comparator: an nfet_01v8_lvt pair on an NMOS tail, lvt PMOS loads with cross-coupled devices for hysteresis, an output stage and a push-pull buffer at VIN levels. PG is held low until the pair's own current flows. Drawn. |
+| `serldo_pg` | VIN VSS REF SENSE IB PG | Power-good comparator: an nfet_01v8_lvt pair on an NMOS tail, lvt PMOS loads with cross-coupled devices for hysteresis, an output stage and a push-pull buffer at VIN levels. From a discharged start, PG is held low until the pair's own current flows. Drawn. |
 | `serldo` | VIN VSS VREF VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG | Bias, core, pass device, power-good monitor and the TRIM pins' level shifters, with VTOP on VOUT, REF on VREF, and the monitor and the shifters last. Drawn as a macro of the five leaves. |
 
 No schematic carries wire loads, because every leaf is simulated from its extraction. The devices were sized from the gm/ID tables that `make gmid` writes to `build/gmid/` (nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, L from 0.15 um to 20 um).

@@ -178,7 +178,7 @@ The model is 0% to 3% above the bench in this run. It was 22% above it at ss_col
 
 ## Power-good
 
-PG goes high when VOUT rises past about 1.07 V and low when it falls past about 1.04 V. A comparator with hysteresis watches SENSE, the divider's node one unit above the trim string (0.569 of VOUT whatever the trim code), against VREF. Its input pair is nfet_01v8_lvt on an NMOS tail fed by a half copy of the bias current, so it works with its sources near 0.2 V from VIN of about 0.9 V up, which a slow supply ramp needs, since VOUT then passes the threshold in dropout at VIN near 1.08 V. Cross-coupled loads give the hysteresis, and a three-inverter buffer on VIN drives PG. PG is held low until the pair's own current flows, so it cannot come up high while the bias starts.
+PG goes high when VOUT rises past about 1.07 V and low when it falls past about 1.04 V. A comparator with hysteresis watches SENSE, the divider's node one unit above the trim string (0.569 of VOUT whatever the trim code), against VREF. Its input pair is nfet_01v8_lvt on an NMOS tail fed by a half copy of the bias current, so it works with its sources near 0.2 V from VIN of about 0.9 V up, which a slow supply ramp needs, since VOUT then passes the threshold in dropout at VIN near 1.08 V. Cross-coupled loads give the hysteresis, and a three-inverter buffer on VIN drives PG. From a discharged start, PG is held low until the pair's own current flows, so it cannot come up high while the bias starts.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -190,11 +190,11 @@ PG goes high when VOUT rises past about 1.07 V and low when it falls past about 
 | PG high after VOUT passes the rising threshold | 10 us and 1 ms supply ramps, 1 uA and 500 uA | 1.6 | 3.6 | 4.6 | us | extracted leaves | R1 |
 | PG low after a fall of VOUT | 1.2 V to 50 mV below the falling threshold in 1 us, from the start of the fall | 2.8 | 3.3 | 4.0 | us | extracted leaves | R1 |
 | PG low in a supply dip to 1.0 V | after VOUT passes the falling threshold, 1 uA and 500 uA | 1.4 | 2.8 | 3.9 | us | extracted leaves | R1 |
-| Highest PG before VOUT reaches 1.04 V | VIN from 0.9 V up, 10 us and 1 ms ramps | | | 0.00008 | VIN | extracted leaves | R1 |
+| Highest PG before VOUT reaches 1.04 V | from a discharged start, VIN from 0.9 V up, 10 us and 1 ms ramps | | | 0.00008 | VIN | extracted leaves | R1 |
 | Move of the amplifier's input at a PG edge | VREF less FB, doubled to the output | 0.44 | 0.46 | 0.57 | mV | extracted leaves | R1 |
 | Supply current of the monitor | 1 uA load, its bias copy included | 146 | 193 | 264 | nA | extracted leaves | R1 (tt), `signoff sim signoff/serldo.toml pg_supply --corner ss_cold,ff_hot` |
 
-The thresholds do not move with the trim code, because SENSE is taken above the trim string. At VIN below 0.9 V PG is not specified. In every start-up run PG stayed under 0.2 VIN from VIN of 0.40 V up and under 0.12 V at any VIN until VOUT reached 1.04 V (R1), so a domain that reads PG at VIN of 0.4 V or more sees it low. On the 10 us ramp VOUT rises fast, and PG goes high with VOUT at 1.11 V to 1.12 V, after its delay. At the six crossings of process, supply, temperature and passives every power-good figure above stayed within its row (R6): rising threshold 1.070 V to 1.076 V, PG high within 4.0 us, low within 3.5 us after the fall and within 3.1 us in the dip.
+The thresholds do not move with the trim code, because SENSE is taken above the trim string. At VIN below 0.9 V PG is not specified. In every start-up run from a discharged start, PG stayed under 0.2 VIN from VIN of 0.40 V up and under 0.12 V at any VIN until VOUT reached 1.04 V (R1), so a domain that reads PG at VIN of 0.4 V or more sees it low. After VIN falls to 0 V in about 1 us, charge left on the monitor's hold node can let PG go high on the next supply ramp before VOUT is valid, so a domain must not rely on PG during that ramp. On the 10 us ramp VOUT rises fast, and PG goes high with VOUT at 1.11 V to 1.12 V, after its delay. At the six crossings of process, supply, temperature and passives every power-good figure above stayed within its row (R6): rising threshold 1.070 V to 1.076 V, PG high within 4.0 us, low within 3.5 us after the fall and within 3.1 us in the dip.
 
 The kick row doubles the spike on the amplifier's input, which the loop's bandwidth of tens of kHz filters, so it bounds the move of VOUT from above. It comes from the leaves' own extraction and leaves out the macro's wiring, where VREF's row runs beside SENSE's for most of its length (16 fF, R5).
 
