@@ -25,6 +25,10 @@ COARSE_SPAN_V = (-0.1, 0.1)
 FINE = 1.0
 SLOWER = 0.25
 MARGIN_V = 0.002
+
+# time steps a leg of each ramp; the coarse ramp only places the next one's span, and against 2,000
+# steps a leg on every ramp the offsets moved by at most 1.5 uV
+STEPS_A_LEG = {COARSE: 500, FINE: 1000, SLOWER: 1000}
 IB_WINDOW_NA = (75, 500)
 TAP_INP_V = -0.1       # INP 50 mV below FB while the trim step is read
 
@@ -52,8 +56,10 @@ class Sample:
     fine_span: tuple | None = None
 
 
-def run_ngspice(folder, name, deck):
-    """Run one ramp deck and return its figures, with the bias current inside its row's window."""
+def run_ngspice(folder, name, deck, read_tap=True):
+    """Run one ramp deck and return its figures, with the bias current of a tap read inside its row's window."""
+    if not read_tap:
+        return runner.run_deck(folder, name, deck, ("ramp_written",))
     figures = runner.run_deck(folder, name, deck, ("tap_ratio", "ib_na", "ramp_written"))
     low, high = IB_WINDOW_NA
     if not low <= figures["ib_na"] <= high:
@@ -61,20 +67,21 @@ def run_ngspice(folder, name, deck):
     return figures
 
 
-def ramp(folder, name, header_path, netlist_path, sample, span, slope):
-    """One ramp from span[0] to span[1] and back, returning the tap ratio and the crossing."""
+def ramp(folder, name, header_path, netlist_path, sample, span, slope, read_tap=True):
+    """One ramp from span[0] to span[1] and back, returning the tap ratio (None unless read) and the crossing."""
     ramp_s = (span[1] - span[0]) / slope
     settings = decks.RampSettings(
         vin=sample.vin, iload=sample.iload, start_v=span[0], peak_v=span[1],
-        ramp_s=ramp_s, step_s=ramp_s / 2000)
+        ramp_s=ramp_s, step_s=ramp_s / STEPS_A_LEG[slope])
     ramp_file = f"{name}.txt"
-    figures = run_ngspice(folder, name, decks.ramp_deck(header_path, netlist_path, settings, ramp_file))
+    deck = decks.ramp_deck(header_path, netlist_path, settings, ramp_file, read_tap)
+    figures = run_ngspice(folder, name, deck, read_tap)
     waveform = crossing.read_ramp(folder / ramp_file, settings.end_s)
     try:
         result = crossing.ramp_crossing(waveform)
     except crossing.RampError as error:
         raise ModelError(f"{folder / ramp_file}: {error}") from None
-    return figures["tap_ratio"], result
+    return figures.get("tap_ratio"), result
 
 
 def span_of(result):
@@ -84,7 +91,10 @@ def span_of(result):
 
 
 def run_sample(sample, header, netlist_path, root, span=None):
-    """Coarse ramp for the span unless one is given, fine ramp for the offset, with the divider tap read in each."""
+    """Coarse ramp for the span unless one is given, fine ramp for the offset, with the divider tap read in the fine.
+
+    A seed draws the same devices in each of its runs, so the tap is read once, on the fine ramp's run.
+    """
     folder = root / sample.name
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
@@ -94,29 +104,20 @@ def run_sample(sample, header, netlist_path, root, span=None):
         header = decks.conditions_header(header, trim.TRIM_TEMP_C, trim.TRIM_VDD_V)
     header_path.write_text(header)
 
-    taps = []
     if span is None:
-        tap, coarse = ramp(folder, "coarse", header_path, netlist_path, sample, COARSE_SPAN_V, COARSE)
-        taps.append(tap)
+        _, coarse = ramp(folder, "coarse", header_path, netlist_path, sample, COARSE_SPAN_V, COARSE, read_tap=False)
         span = span_of(coarse)
-    tap_fine, fine = ramp(folder, "fine", header_path, netlist_path, sample, span, FINE)
-    taps.append(tap_fine)
+    sample.tap_ratio, fine = ramp(folder, "fine", header_path, netlist_path, sample, span, FINE)
     sample.offset_v = fine.offset_v
     sample.lag_v = fine.lag_v
     sample.fine_span = span_of(fine)
 
     # extrapolate to zero slope: the lag grows as sqrt(m), so V(0) = 2 V(m/4) - V(m)
     if sample.seed is None:
-        tap_slower, slower = ramp(folder, "slower", header_path, netlist_path, sample, span_of(fine), SLOWER)
-        taps.append(tap_slower)
+        _, slower = ramp(folder, "slower", header_path, netlist_path, sample, span_of(fine), SLOWER, read_tap=False)
         sample.offset_v = 2 * slower.offset_v - fine.offset_v
         sample.residual_v = fine.offset_v - sample.offset_v
 
-    # every run of a sample must draw the same devices
-    if max(taps) - min(taps) > 1e-9:
-        raise ModelError(f"{folder}: divider tap differs between runs: {taps}")
-
-    sample.tap_ratio = taps[0]
     print(f"model: {sample.name}: offset {1e3 * sample.offset_v:+.4f} mV, lag {1e3 * fine.lag_v:.3f} mV, "
           f"tap {sample.tap_ratio:.6f}", flush=True)
     return sample

@@ -146,15 +146,16 @@ reset
 """
 
 
-def ramp_deck(header_path, netlist_path, settings, ramp_file):
-    """One sample: the divider tap with FB undriven, then the ramp with FB driven."""
+def ramp_deck(header_path, netlist_path, settings, ramp_file, read_tap=True):
+    """One sample: the divider tap with FB undriven unless read_tap is false, then the ramp with FB driven."""
+    tap_read = f"""
+* divider tap with FB undriven and INP at the reference, as in the closed loop
+{TAP_READ}""" if read_tap else ""
     return f"""{circuit(header_path, netlist_path, settings)}
 .control
 set num_threads=1
 save fb vout i(vhold) i(vib) inp_src fb_src
-
-* divider tap with FB undriven and INP at the reference, as in the closed loop
-{TAP_READ}
+{tap_read}
 * ramp with FB driven; mismatch is kept across alterparam and reset
 alterparam rfb={DRIVE_OHMS:g}
 alterparam drive_on=1

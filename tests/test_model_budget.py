@@ -43,6 +43,14 @@ def test_run_without_tap_fails(tmp_path):
         budget.run_ngspice(tmp_path, "no_tap", deck)
 
 
+def test_run_without_tap_read_needs_only_the_ramp(tmp_path):
+    deck = echo_deck("ramp_written = 1")
+    figures = budget.run_ngspice(tmp_path, "coarse", deck, read_tap=False)
+    assert "tap_ratio" not in figures
+    with pytest.raises(runner.RunError, match="ramp_written"):
+        budget.run_ngspice(tmp_path, "unwritten", echo_deck("tap_ratio = 0.5"), read_tap=False)
+
+
 def test_run_with_dead_bias_fails(tmp_path):
     deck = echo_deck("tap_ratio = 0.5", "ib_na = 2", "ramp_written = 1")
     with pytest.raises(budget.ModelError, match="bias current"):
@@ -59,9 +67,9 @@ def fake_ramps(monkeypatch, crossings):
     """Replace the ramp runs by fixed crossings a ramp name, and record the spans asked for."""
     asked = []
 
-    def ramp(folder, name, header_path, netlist_path, sample, span, slope):
-        asked.append((name, span))
-        return 0.5002, crossings[name]
+    def ramp(folder, name, header_path, netlist_path, sample, span, slope, read_tap=True):
+        asked.append((name, span, read_tap))
+        return (0.5002 if read_tap else None), crossings[name]
 
     monkeypatch.setattr(budget, "ramp", ramp)
     return asked
@@ -73,7 +81,7 @@ def test_mismatch_sample_ramps_coarse_then_fine(tmp_path, monkeypatch):
     asked = fake_ramps(monkeypatch, {"coarse": coarse, "fine": fine})
     sample = budget.Sample("seed_01", 1.8, 100e-6, 1)
     budget.run_sample(sample, HEADER, "cells.spice", tmp_path)
-    assert [name for name, _ in asked] == ["coarse", "fine"]
+    assert [(name, read_tap) for name, _, read_tap in asked] == [("coarse", False), ("fine", True)]
     assert asked[1][1] == pytest.approx(budget.span_of(coarse))
     assert sample.offset_v == pytest.approx(1e-3)
     assert sample.tap_ratio == pytest.approx(0.5002)
@@ -91,6 +99,6 @@ def test_sample_at_trim_takes_the_corner_fine_span(tmp_path, monkeypatch):
 
     sample = budget.Sample("trim_seed_02", 1.8, 100e-6, 2, True)
     budget.run_at_trim(sample, Done(), HEADER, "cells.spice", tmp_path)
-    assert asked == [("fine", (-4e-3, 5e-3))]
+    assert asked == [("fine", (-4e-3, 5e-3), True)]
     assert sample.offset_v == pytest.approx(0.5e-3)
     assert sample.tap_ratio == pytest.approx(0.5002)

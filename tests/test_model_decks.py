@@ -67,6 +67,15 @@ def test_device_order_catches_swapped_cells():
     assert decks.instance_order("\n".join(lines), netlist) != decks.instance_order(mc_deck, netlist)
 
 
+def test_ramp_deck_reads_the_tap_only_when_asked():
+    with_tap = decks.ramp_deck("header.spice", "cells.spice", SETTINGS, "fine.txt")
+    without = decks.ramp_deck("header.spice", "cells.spice", SETTINGS, "coarse.txt", read_tap=False)
+    assert decks.TAP_READ in with_tap
+    assert "tap_ratio" not in without
+    assert without.count("\ntran ") == 1
+    assert with_tap.count("\ntran ") == 2
+
+
 def test_ramp_deck_drives_both_inputs_through_resistors():
     deck = decks.ramp_deck("header.spice", "cells.spice", SETTINGS, "fine.txt")
     assert "Rinp inp_src inp 1000" in deck
