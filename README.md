@@ -43,7 +43,7 @@ Every figure below is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.6 
 | model_sigma_tt | at most 6.666 mV | 4.28 mV | tt, 40 seeds | model |
 | model_sigma_ss_cold | at most 6.666 mV | 4.35 mV | ss_cold, 40 seeds | model |
 | model_sigma_ff_hot | at most 6.666 mV | 4.22 mV | ff_hot, 40 seeds | model |
-| model agreement (goals) | within 25% of `mc` | 1.2% | ff_hot (1.1% at tt and at ss_cold) | model against extracted leaves |
+| model agreement (goals) | within 25% of `mc` | 1.2% | ff_hot (1.2% at ss_cold, 1.1% at tt) | model against extracted leaves |
 | psrr (stretch) | at least 30 dB | 34.1 dB | ss_cold, 500 uA, 10 kHz | extracted leaves |
 | bias_current (own row) | 75 nA to 500 nA | 122 nA to 210 nA | ss_cold, ff_hot | extracted leaves (serldo_bias alone) |
 | startup_peak_slow (own row) | at most 1.32 V | 1.235 V | ff_hot, 1 ms ramp | extracted leaves |
@@ -85,7 +85,7 @@ Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the L
 
 Five planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.3 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 9.19 mV), TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_monotonic on the code sweep without mismatch, a step of -17.2 mV) and SENSE and REF exchanged at the power-good comparator (`fault_pg_sense`, by pg_valid, -0.997). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
 
-A supply dip below dropout no longer overshoots past 1.32 V: the overshoot clamp holds the peak to 1.268 V at most in dips to 1.0 V and 1.3 V (`brownout_peak`). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row), which the datasheet states. `signoff/pending` holds one open item, the time of the whole CI, 1541 s on a clean clone against an aim of 15 minutes (`doc/attempts/ci-time.md`), and CI prints that list.
+A supply dip below dropout no longer overshoots past 1.32 V: the overshoot clamp holds the peak to 1.268 V at most in dips to 1.0 V and 1.3 V (`brownout_peak`). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row), which the datasheet states. `signoff/pending` holds one open item, the time of the whole CI, 1537 s on a clean clone against an aim of 15 minutes (`doc/attempts/ci-time.md`), and CI prints that list.
 
 ## Set-up
 
@@ -176,7 +176,7 @@ The extracted leaves are flat, so benches of the regulator probe only the leaves
 
 ## Error-budget model
 
-The model (`model/`, run by signoff as the command bench `model`) measures the amplifier's input-referred offset by the open-loop ramp method. For each of the 40 seeds of `mc` it writes a copy of signoff's header with mismatch on and that seed, instances serldo_bias, serldo_core, serldo_pass, serldo_pg and serldo_trimin as `serldo` does, holds VOUT at 1.20 V with the 100 uA load on it, reads the divider's tap with FB undriven, and then ramps INP up and FB down through 1 kOhm each, up and back, at 1 mV/ms. The offset is where the holding source's current passes through zero, averaged over the two directions, and sigma(Vos) = m sigma(t). Nominal ramps without mismatch at the corner's supply and at 1.6 V and 1.95 V, and at 1 uA, 100 uA and 500 uA, give the systematic terms. The model prints every term, the systematic total and the output sigma (`model.sigma_out_mv`), and writes each seed's predicted output to `samples.csv` in its run folder. It runs four ngspice processes at a time, each in its own folder, and stops with an error when a run fails, a ramp has no crossing, or every seed gives the same crossing.
+The model (`model/`, run by signoff as the command bench `model`) measures the amplifier's input-referred offset by the open-loop ramp method. For each of the 40 seeds of `mc` it writes a copy of signoff's header with mismatch on and that seed, instances serldo_bias, serldo_core, serldo_pass, serldo_pg and serldo_trimin as `serldo` does, holds VOUT at 1.20 V with the 100 uA load on it, reads the divider's tap with FB undriven, and then ramps INP up and FB down through 1 kOhm each, up and back, at 1 mV/ms, over a span that a coarse ramp at 100 mV/ms finds first. The offset is where the holding source's current passes through zero, averaged over the two directions, and sigma(Vos) = m sigma(t). Nominal ramps without mismatch at the corner's supply and at 1.6 V and 1.95 V, and at 1 uA, 100 uA and 500 uA, give the systematic terms. The model prints every term, the systematic total and the output sigma (`model.sigma_out_mv`), and writes each seed's predicted output to `samples.csv` in its run folder. It runs four ngspice processes at a time, each in its own folder, and stops with an error when a run fails, a ramp has no crossing, or every seed gives the same crossing.
 
 The model also predicts the trimmed output sigma as the root-sum-square of four terms: rounding to a step (the step over sqrt(12)), the trim units' own mismatch over the codes moved (from the kit's mismatch coefficients of res_high_po), the procedure's fixed step against the true one, and the drift of each seed's output between the trim's conditions (27 C, 1.8 V) and the corner's own. It reads the mean step from the divider's tap at codes 0 and 31 without mismatch, and it ramps the 40 seeds again at 27 C and 1.8 V, with a header copy in which only the temperature and supply differ, at every corner but tt, where the two conditions are the same. Those ramps are fine ramps alone, over the span of the same seed's fine ramp at the corner, since a seed's crossings move by under 0.6 mV between the two conditions, well inside the 2 mV margin of the span.
 

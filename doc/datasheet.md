@@ -82,22 +82,22 @@ The budget is the model's, at each corner (R1). The output follows VOUT = (VREF 
 | Term (mV at VOUT) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Divider ratio, beta against 0.5 | +0.048 | +0.065 | +0.038 |
-| Amplifier offset at 1 uA | -0.045 | -0.032 | -0.201 |
-| Finite loop gain, 1 uA to 100 uA | -0.055 | -0.048 | -0.417 |
-| Load, 100 uA to 500 uA | -0.024 | -0.029 | -0.096 |
-| Line, 1.6 V to 1.95 V at 100 uA | -0.002 | -0.001 | -0.035 |
-| Systematic total, sum of magnitudes | 0.174 | 0.174 | 0.787 |
+| Amplifier offset at 1 uA | -0.046 | -0.035 | -0.202 |
+| Finite loop gain, 1 uA to 100 uA | -0.055 | -0.046 | -0.418 |
+| Load, 100 uA to 500 uA | -0.025 | -0.029 | -0.095 |
+| Line, 1.6 V to 1.95 V at 100 uA | -0.003 | -0.002 | -0.036 |
+| Systematic total, sum of magnitudes | 0.177 | 0.176 | 0.789 |
 | Amplifier offset, random (sigma of Vos times 1/beta) | 4.179 | 4.250 | 4.118 |
 | Divider mismatch, random | 0.937 | 0.906 | 0.915 |
-| Output sigma, root-sum-square | 4.282 | 4.349 | 4.219 |
+| Output sigma, root-sum-square | 4.283 | 4.346 | 4.218 |
 | Output sigma of `mc` (40 seeds) | 4.331 | 4.398 | 4.269 |
-| Agreement of model and `mc` | 1.1% | 1.1% | 1.2% |
+| Agreement of model and `mc` | 1.1% | 1.2% | 1.2% |
 
 Against the specification's limits, the systematic total uses at most 0.79 mV of the 25 mV window, and three output sigmas come to 13.0 mV at most by the model (13.2 mV by `mc`) against 20 mV.
 
-The amplifier's offset is measured by the open-loop ramp (Procedure for offset simulation of a fully differential opamp, Method 1: Open loop method). VOUT is held at 1.20 V by a source with the 100 uA load resistor on it, INP and FB are driven through 1 kOhm each by a differential ramp, and Vos is where the current of the holding source passes through zero. Each sample ramps up and then down at m = 1 mV/ms and averages the two crossings. Then sigma(Vos) = m sigma(t). The divider's tap is read first in the same sample, with FB undriven. A coarse ramp of ±100 mV at 100 mV/ms finds the crossings, and each slower ramp spans the crossings of the one before it. The amplifier lags its input by about 1.2 mV at 1 mV/ms, and the lag differs slightly between the rising and the falling ramp, because GATE leaves a different rail on each. The systematic terms therefore come from ramps without mismatch at 1 mV/ms and 0.25 mV/ms, extrapolated to zero slope as V(0) = 2 V(m/4) - V(m). They then match `reg` within 0.5 mV at every corner and load that both run.
+The amplifier's offset is measured by the open-loop ramp (Procedure for offset simulation of a fully differential opamp, Method 1: Open loop method). VOUT is held at 1.20 V by a source with the 100 uA load resistor on it, INP and FB are driven through 1 kOhm each by a differential ramp, and Vos is where the current of the holding source passes through zero. Each sample ramps up and then down at m = 1 mV/ms and averages the two crossings. Then sigma(Vos) = m sigma(t). The divider's tap is read with FB undriven in the same run as the sample's 1 mV/ms ramp, before the ramp starts. A coarse ramp of ±100 mV at 100 mV/ms finds the crossings, and each slower ramp spans the crossings of the one before it. Each leg of a ramp takes 1,000 time steps, and each leg of the coarse ramp 500, since that ramp only places the next span. Against 2,000 steps a leg on every ramp, the offsets of the 40 seeds and of the nominal ramps moved by at most 1.5 uV at each corner. The amplifier lags its input by about 1.2 mV at 1 mV/ms, and the lag differs slightly between the rising and the falling ramp, because GATE leaves a different rail on each. The systematic terms therefore come from ramps without mismatch at 1 mV/ms and 0.25 mV/ms, extrapolated to zero slope as V(0) = 2 V(m/4) - V(m). They then match `reg` within 0.5 mV at every corner and load that both run.
 
-The model uses the seeds (1 to 40) of `mc` and draws the same devices in the same order, which `tests/test_model_decks.py` holds against `mc`'s decks. Seed by seed, the model's output (VREF - Vos) / beta, less the lag that the 1 mV/ms ramp leaves, follows each `mc` sample with a correlation of 0.9999 at tt, 0.9998 at ss_cold and 1.0000 at ff_hot, and the differences have an rms of 0.05 mV to 0.08 mV (`make model-compare` on R1). The model's output sigma is 1.1% to 1.2% below `mc`'s because the root-sum-square treats the amplifier and divider terms as uncorrelated, while over these 40 seeds their sample correlation is +0.07 to +0.08. Their direct sum spreads by 4.34 mV, 4.41 mV and 4.29 mV.
+The model uses the seeds (1 to 40) of `mc` and draws the same devices in the same order, which `tests/test_model_decks.py` holds against `mc`'s decks. Seed by seed, the model's output (VREF - Vos) / beta, less the lag that the 1 mV/ms ramp leaves, follows each `mc` sample with a correlation of 0.9999 at tt and ss_cold and 1.0000 at ff_hot, and the differences have an rms of 0.045 mV to 0.069 mV (`make model-compare` on R1). The model's output sigma is 1.1% to 1.2% below `mc`'s because the root-sum-square treats the amplifier and divider terms as uncorrelated, while over these 40 seeds their sample correlation is +0.07 to +0.08. Their direct sum spreads by 4.34 mV, 4.41 mV and 4.29 mV.
 
 As a second view, sigma(Vos) is compared with the closed-loop spread of `mc` with the divider term removed in quadrature and multiplied by 0.5:
 
