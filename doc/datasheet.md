@@ -90,7 +90,7 @@ The budget is the model's, at each corner (R1). The output follows VOUT = (VREF 
 | Amplifier offset, random (sigma of Vos times 1/beta) | 4.179 | 4.250 | 4.118 |
 | Divider mismatch, random | 0.937 | 0.906 | 0.915 |
 | Output sigma, root-sum-square | 4.283 | 4.346 | 4.218 |
-| Output sigma of `mc` (40 seeds) | 4.331 | 4.398 | 4.269 |
+| Output sigma of `mc` (40 seeds) | 4.332 | 4.397 | 4.269 |
 | Agreement of model and `mc` | 1.1% | 1.2% | 1.2% |
 
 Against the specification's limits, the systematic total uses at most 0.79 mV of the 25 mV window, and three output sigmas come to 13.0 mV at most by the model (13.2 mV by `mc`) against 20 mV.
