@@ -85,7 +85,7 @@ Each drawn cell passes Magic's full DRC, KLayout's DRC deck of the kit and the L
 
 Five planted faults are caught in every run, each patching the schematic and the layout script of its drawn cell together: a miswired bias start-up (`dead_bias_start`, by bias_start, with no start time in 5 of 6 runs), Cc on GATE instead of CC (`fault_cc_to_gate`, by pm, 33.3 deg), an input pair at 10 um2 a side (`fault_pair_min_area`, by model_sigma_tt, 9.19 mV), TRIM0 and TRIM4 exchanged (`fault_trim_bit_order`, by trim_monotonic on the code sweep without mismatch, a step of -17.2 mV) and SENSE and REF exchanged at the power-good comparator (`fault_pg_sense`, by pg_valid, -0.997). The core's configuration catches the trim string's foot strapped to the wrong node of the bottom leg (`fault_divider_tap`, by LVS).
 
-A supply dip below dropout no longer overshoots past 1.32 V: the overshoot clamp holds the peak to 1.268 V at most in dips to 1.0 V and 1.3 V (`brownout_peak`). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row), which the datasheet states. `signoff/pending` holds one open item, the time of the whole CI, 1537 s on a clean clone against an aim of 15 minutes (`doc/attempts/ci-time.md`), and CI prints that list.
+A supply dip below dropout no longer overshoots past 1.32 V: the overshoot clamp holds the peak to 1.268 V at most in dips to 1.0 V and 1.3 V (`brownout_peak`). The release of the output hold draws a short supply peak of 2.25 mA at most on the 10 us ramp (`startup` with a 10 ns step, no row), which the datasheet states. `signoff/pending` holds one open item, the time of the whole CI, 1537 s and 1587 s on two clean-clone runs against an aim of 15 minutes (`doc/attempts/ci-time.md`), and CI prints that list.
 
 ## Set-up
 
